@@ -1,0 +1,53 @@
+* critical-temperature-switch core: beta multiplier with a linear M7, periodic reset
+.subckt ctscore VDD VSS RESETB TSEL VB VG
+
+* pmos mirror, 60 um2 each for matching, wide not long
+XM1 VB PG VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* left stack, two diodes set vb; wide for deep weak inversion at ~12 nA
+XM3 VB VB VA VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM5 VA VA VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* right stack cascode, 10 um2
+XM4 PG VG VC VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* m6, three units of m5 always on: K = 3 for the 75 C trip
+XM6A VC VA VD VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6B VC VA VD VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6C VC VA VD VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* nine more units switched in by tsel: K = 12 for the 100 C trip
+XM6D VC VA VS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6E VC VA VS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6F VC VA VS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6G VC VA VS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6H VC VA VS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6I VC VA VS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6J VC VA VS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6K VC VA VS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XM6L VC VA VS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* source-side switch: kohms against a 40 mV vd, so k is not disturbed
+XMS VS TSEL VD VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* linear m7 in place of the resistor; narrow so that its corner shift of vth
+* cancels part of that of m3 + m5
+XM7 VD VG VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reset pull-up: long limiter ~0.5 uA, then the switch
+XMR1 NR VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR2 VB RESETB NR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* compensation on the gate of m7, kept small: c_vb sets the slow collapse
+* near the fold, and the gates already give ~0.2 pF
+XCC VG VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* wire estimates
+CWB VB VSS 5f
+CWG VG VSS 5f
+CWA VA VSS 5f
+CWP PG VSS 5f
+CWC VC VSS 3f
+CWD VD VSS 3f
+.ends ctscore
