@@ -1,16 +1,18 @@
 * critical-temperature-switch core: beta multiplier with a linear M7, periodic reset
 .subckt ctscore VDD VSS RESETB TSEL VB VG
 
-* pmos mirror, 60 um2 each for matching, wide not long
-XM1 VB PG VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* pmos mirror, 60 um2 each for matching; wide and short for a low vsg at
+* ss_cold, which leaves m4 its vds
+XM1 VB PG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * left stack, two diodes set vb; wide for deep weak inversion at ~12 nA
 XM3 VB VB VA VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM5 VA VA VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* right stack cascode, 10 um2
-XM4 PG VG VC VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascode, weak: its vgs drops vc below pg by the vds that m4 needs at
+* 1.62 V, -20 C, while m6 keeps its own at the hot trip
+XM4 PG VG VC VSS sky130_fd_pr__nfet_01v8 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * m6, three units of m5 always on: K = 3 for the 75 C trip
 XM6A VC VA VD VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58

@@ -1,0 +1,218 @@
+"""Trip searches over short transients of the front end or of the whole circuit.
+
+Run by signoff as a command bench from the project's root; prints "name = value".
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import tripsearch as ts  # noqa: E402
+
+CYCLE = ts.CLOCK_PERIOD
+PERIOD = ts.PERIOD
+EDGE = 10e-9
+SOURCE_OHMS = "10k"
+WINDOW = {0: (60.0, 90.0), 1: (85.0, 115.0)}
+MC_CENTRE = {0: 77.0, 1: 100.0}
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"trip: {name} is not set")
+    return value
+
+
+class Bench:
+    def __init__(self, whole=False):
+        self.header = Path(env("SIGNOFF_HEADER")).resolve()
+        self.netlist = Path(env("SIGNOFF_NETLIST")).resolve()
+        if not self.netlist.is_file() or self.netlist.stat().st_size == 0:
+            raise SystemExit(f"trip: netlist {self.netlist} missing or empty")
+        self.folder = Path(env("SIGNOFF_DIR")).resolve()
+        self.whole = whole
+        self.count = 0
+
+    def pulse(self, name, node, vdd, delay, width, period):
+        return (f"v{name} {name}src 0 pulse(0 {vdd} {delay:.6e} {EDGE} {EDGE} "
+                f"{width - EDGE:.6e} {period:.6e})\n"
+                f"r{name} {name}src {node} {SOURCE_OHMS}\n")
+
+    def deck_front(self, temp, vdd, tsel, start):
+        """Front end driven as the sequencer drives it; cycle 0 at t = 0 (cold or hot
+        start) or at 7 cycles with the core collapsed (recovery start)."""
+        if start == "recover":
+            reset_at, sample_at, stop_cycles = 7 * CYCLE, 6 * CYCLE, 24
+            first_load = 7.5 * CYCLE
+            ic = ".ic v(xf.vb)=0 v(xf.vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
+        else:
+            reset_at, sample_at, stop_cycles = 0.0, 7 * CYCLE, 25
+            first_load = 8.5 * CYCLE
+            if start == "cold":
+                ic = ".ic v(xf.vh)={h} v(cmp)=0\n".format(h=0.5 * vdd)
+            else:
+                ic = ".ic v(xf.vb)=0 v(xf.vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
+        text = (
+            "trip probe, front end\n"
+            f".include {self.header}\n"
+            f".include {self.netlist}\n"
+            f".include {ROOT / 'top' / 'spelter_trip.spice'}\n"
+            f".temp {temp}\n"
+            f"vdd vdd 0 {vdd}\n"
+            f"vtsel tselsrc 0 {vdd * tsel}\n"
+            f"rtsel tselsrc tsel_q {SOURCE_OHMS}\n"
+            + self.pulse("reset", "reset", vdd, reset_at, CYCLE, PERIOD)
+            + self.pulse("sample", "sample", vdd, sample_at, CYCLE, PERIOD)
+            + "xf vdd 0 reset sample tsel_q cmp vb vh spelter_front\n"
+            "* the sequencer's input stands as the comparator's load\n"
+            "xload cmp 0 0 vdd vdd cmpload sky130_fd_sc_hd__inv_1\n"
+            + ic
+            + ".control\n"
+            "save v(cmp) v(xf.vb) v(xf.vh)\n"
+            f"tran 0.25u {stop_cycles * CYCLE:.6e}\n"
+            "wrdata trace.txt v(cmp)\n"
+            ".endc\n.end\n"
+        )
+        instants = ts.load_instants(first_load, PERIOD, 3 if start != "recover" else 3)
+        if start == "recover":
+            instants = ts.load_instants(first_load, PERIOD, 3)
+            instants = [t for t in instants if t < stop_cycles * CYCLE]
+        return text, instants
+
+    def deck_whole(self, temp, vdd, tsel):
+        """Whole circuit: supply on, rst_n released after two cycles, three loads."""
+        release = 2.3 * CYCLE
+        stop = 36 * CYCLE
+        text = (
+            "trip probe, whole circuit\n"
+            f".include {self.header}\n"
+            f".include {self.netlist}\n"
+            f".include {ROOT / 'top' / 'spelter_trip.spice'}\n"
+            f".temp {temp}\n"
+            f"vdd vdd 0 {vdd}\n"
+            f"vtsel tselsrc 0 {vdd * tsel}\n"
+            f"rtsel tselsrc tsel {SOURCE_OHMS}\n"
+            f"vrst rstsrc 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})\n"
+            f"rrst rstsrc rst_n {SOURCE_OHMS}\n"
+            + self.pulse("clk", "clk", vdd, 0.5 * CYCLE, 0.5 * CYCLE, CYCLE)
+            + "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip\n"
+            "cov ovt 0 20f\ncva valid 0 20f\n"
+            f".ic v(xtop.xfront.vh)={0.5 * vdd}\n"
+            ".control\n"
+            "save v(ovt) v(valid)\n"
+            f"tran 0.25u {stop:.6e}\n"
+            "wrdata trace.txt v(ovt) v(valid)\n"
+            ".endc\n.end\n"
+        )
+        return text, stop
+
+    def run(self, text, temp):
+        self.count += 1
+        folder = self.folder / f"run{self.count:03d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "probe.sp").write_text(text)
+        log = ts.run_ngspice("probe.sp", folder)
+        if f"Doing analysis at TEMP = {temp:.6f}" not in log:
+            raise ts.SimError(f"{folder}: log does not show the analysis at {temp} C")
+        return folder
+
+    def probe(self, temp, vdd, tsel, start):
+        temp = round(float(temp), 3)
+        if self.whole:
+            text, stop = self.deck_whole(temp, vdd, tsel)
+            folder = self.run(text, temp)
+            times, (ovt, valid) = ts.read_trace(folder / "trace.txt", columns=2)
+            rises = [i for i in range(1, len(valid))
+                     if valid[i - 1] < 0.5 * vdd <= valid[i]]
+            if not rises:
+                raise ts.TraceError(f"{folder}: VALID never rose")
+            first = times[rises[0]] + 0.5 * CYCLE
+            instants = [t for t in ts.load_instants(first, PERIOD, 4) if t < stop]
+            hot = ts.settled(ts.decisions(times, ovt, instants, vdd))
+        else:
+            text, instants = self.deck_front(temp, vdd, tsel, start)
+            folder = self.run(text, temp)
+            times, cmp = ts.read_trace(folder / "trace.txt")
+            decs = ts.decisions(times, cmp, instants, vdd)
+            if start == "recover":
+                return ts.recovery_periods(instants, decs, 0.0, PERIOD)
+            hot = ts.settled(decs)
+        print(f"# run {self.count}: {temp} C tsel={tsel} {start}: "
+              f"{'hot' if hot else 'cold'}", file=sys.stderr)
+        return hot
+
+    def rising(self, vdd, tsel, lo, hi, step=10.0):
+        probe = ts.Recorder(lambda t: self.probe(t, vdd, tsel, "cold"))
+        lo, hi = ts.widen(probe, lo, hi, step, 3)
+        return ts.bisect(probe, lo, hi, 0.5, 16)
+
+    def falling(self, vdd, tsel, rise):
+        probe = ts.Recorder(lambda t: self.probe(t, vdd, tsel, "hot"))
+        lo, hi = ts.widen(probe, rise - 4.0, rise + 1.0, 3.0, 3)
+        return ts.bisect_falling(probe, lo, hi, 0.5, 16)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["trip", "supply", "mc", "whole"])
+    args = parser.parse_args()
+    bench = Bench(whole=args.mode == "whole")
+
+    if args.mode == "supply":
+        for tsel in (0, 1):
+            low = bench.rising(1.62, tsel, *WINDOW[tsel])
+            high = bench.rising(1.98, tsel, *WINDOW[tsel])
+            print(f"rise_low_t{tsel}_c = {low:.2f}")
+            print(f"rise_high_t{tsel}_c = {high:.2f}")
+            print(f"shift_t{tsel}_c = {ts.abs_diff(low, high):.2f}")
+        return
+
+    vdd = float(env("SIGNOFF_VDD"))
+    if args.mode == "mc":
+        for tsel in (0, 1):
+            centre = MC_CENTRE[tsel]
+            rise = bench.rising(vdd, tsel, centre - 8.0, centre + 8.0, 8.0)
+            print(f"rise_t{tsel}_c = {rise:.2f}")
+        return
+
+    if args.mode == "whole":
+        for tsel in (0, 1):
+            rise = bench.rising(vdd, tsel, *WINDOW[tsel])
+            print(f"rise_t{tsel}_c = {rise:.2f}")
+        return
+
+    rises = {}
+    failed = []
+    for tsel in (0, 1):
+        rises[tsel] = bench.rising(vdd, tsel, *WINDOW[tsel])
+        print(f"rise_t{tsel}_c = {rises[tsel]:.2f}")
+    print(f"step_c = {rises[1] - rises[0]:.2f}")
+    for tsel in (0, 1):
+        fall = bench.falling(vdd, tsel, rises[tsel])
+        print(f"fall_t{tsel}_c = {fall:.2f}")
+        print(f"hyst_t{tsel}_c = {ts.abs_diff(rises[tsel], fall):.2f}")
+    for tsel in (0, 1):
+        temp = rises[tsel] - 5.0
+        try:
+            periods = bench.probe(temp, vdd, tsel, "recover")
+        except ts.TraceError as error:
+            failed.append(f"recovery tsel={tsel} at {temp} C: {error}")
+            continue
+        print(f"recover_t{tsel}_periods = {periods:.3f}")
+    print(f"runs = {bench.count}")
+    if failed:
+        print("\n".join(failed), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ts.SimError, ts.TraceError, ts.BracketError) as error:
+        print(f"trip: {error}", file=sys.stderr)
+        sys.exit(1)

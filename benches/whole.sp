@@ -1,0 +1,43 @@
+whole circuit from power-up: power, highest and lowest ovt
+.include ../top/spelter_trip.spice
+.param vs={vdd}
+.param tc=30.517578125u
+
+* supply ramp, then clock; rst_n released after three cycles
+vdd vdd 0 pwl(0 0 10u {vs})
+vclk clksrc 0 pulse(0 {vs} 12u 10n 10n {tc/2-10n} {tc})
+rclk clksrc clk 10k
+vrst rstsrc 0 pwl(0 0 {3.3*tc} 0 {3.3*tc+10n} {vs})
+rrst rstsrc rst_n 10k
+vtsel tselsrc 0 pwl(0 0 10u {tsel*vs})
+rtsel tselsrc tsel 10k
+
+xtop vdd 0 clk rst_n tsel ovt valid spelter_trip
+cov ovt 0 20f
+cva valid 0 20f
+
+.control
+save v(ovt) v(valid) i(vdd) v(xtop.reset)
+tran 0.25u 1.25m
+meas tran tv when v(valid)=0.9 rise=1
+let t_rel = 3.3 * 30.517578125e-6
+let t_settle = tv + 16 * 30.517578125e-6
+let t_end = tv + 24 * 30.517578125e-6
+meas tran ovtmax max v(ovt) from=$&t_rel to=1.25m
+meas tran ovtmin min v(ovt) from=$&tv to=1.25m
+meas tran iavg avg i(vdd) from=$&t_settle to=$&t_end
+meas tran treset when v(xtop.reset)=0.9 rise=3
+let t_rend = treset + 30.517578125e-6
+meas tran ireset avg i(vdd) from=$&treset to=$&t_rend
+let power_uw = -iavg * 1e6 * vecmax(v(vdd))
+let ovt_max_frac = ovtmax / vecmax(v(vdd))
+let ovt_min_frac = ovtmin / vecmax(v(vdd))
+let reset_cycle_na = -ireset * 1e9
+let valid_at_us = tv * 1e6
+echo "power_uw = $&power_uw"
+echo "ovt_max_frac = $&ovt_max_frac"
+echo "ovt_min_frac = $&ovt_min_frac"
+echo "reset_cycle_na = $&reset_cycle_na"
+echo "valid_at_us = $&valid_at_us"
+.endc
+.end

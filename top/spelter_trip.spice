@@ -1,0 +1,34 @@
+* spelter_trip top level and its analog front end
+
+* core, sample-and-hold and comparator with their drivers; the short benches
+* run this without the sequencer
+.subckt spelter_front VDD VSS RESET SAMPLE TSEL_Q CMP VB VH
+
+* drivers from the sequencer
+XIRST RESET VSS VSS VDD VDD RESETB sky130_fd_sc_hd__inv_1
+XBTS TSEL_Q VSS VSS VDD VDD TSELK sky130_fd_sc_hd__buf_1
+XBSA SAMPLE VSS VSS VDD VDD SAMPLEP sky130_fd_sc_hd__buf_1
+XISA SAMPLEP VSS VSS VDD VDD SAMPLEB sky130_fd_sc_hd__inv_1
+
+* analog blocks; vg closes the loop at the top level
+XCORE VDD VSS RESETB TSELK VB VB ctscore
+XSH VDD VSS VB SAMPLEP SAMPLEB VH sh
+XCMP VDD VSS VH CMP schmitt
+
+* wire estimates between blocks
+CWRB RESETB VSS 2f
+CWTK TSELK VSS 2f
+CWSP SAMPLEP VSS 2f
+CWSB SAMPLEB VSS 2f
+CWVH VH VSS 1f
+CWCM CMP VSS 3f
+.ends spelter_front
+
+.subckt spelter_trip VDD VSS CLK RST_N TSEL OVT VALID
+XSEQ CLK RST_N TSEL CMP RESET SAMPLE TSEL_Q OVTI VALIDI VDD VSS seq
+XFRONT VDD VSS RESET SAMPLE TSEL_Q CMP VB VH spelter_front
+
+* pin drivers
+XBOV OVTI VSS VSS VDD VDD OVT sky130_fd_sc_hd__buf_2
+XBVA VALIDI VSS VSS VDD VDD VALID sky130_fd_sc_hd__buf_2
+.ends spelter_trip
