@@ -1,5 +1,4 @@
 #!/bin/sh
-# sequencer testbench: "rtl" (default) or "gate" for the synthesised netlist
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
@@ -14,7 +13,7 @@ case "$mode" in
   gate)
     sh syn/seq.sh >/dev/null || { echo "seq: synthesis failed" >&2; exit 1; }
     iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq_tb_gate.vvp \
-      tb/seq_tb.sv build/seq.v "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" || {
+      tb/seq_tb.sv build/seq/seq.v "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" || {
       echo "seq: gate-level compilation failed" >&2; exit 1; }
     ;;
   *)

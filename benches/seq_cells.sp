@@ -25,10 +25,24 @@ xl3 tsel_q vss vss vdrv vdrv tsel_qb sky130_fd_sc_hd__inv_1
 xl4 ovt vss vss vdrv vdrv ovtb sky130_fd_sc_hd__inv_1
 xl5 valid vss vss vdrv vdrv validb sky130_fd_sc_hd__inv_1
 
+* the kit's flops lose their state at default tolerances and 1 us steps,
+* so the step and the relative tolerance are held tight
+.option reltol=1e-5
 .control
-save clk rst_n cmp reset sample tsel_q ovt valid vdd#branch
-tran 20n 640u 0 1u
-let half = mean(v(vdd))/2
+save vdd clk rst_n cmp reset sample tsel_q ovt valid vdd#branch
+tran 20n 640u 0 200n
+let half = 0.5*mean(v(vdd))
+let reset_rise1 = 0
+let reset_fall1 = 0
+let reset_rise2 = 0
+let reset_rise3 = 0
+let sample_rise1 = 0
+let sample_fall1 = 0
+let valid_rise = 0
+let ovt_rise = 0
+let tsel_q_rise = 0
+let idd_avg = 0
+let idd_held = 0
 meas tran reset_rise1 when v(reset)=$&half rise=1
 meas tran reset_fall1 when v(reset)=$&half fall=1
 meas tran reset_rise2 when v(reset)=$&half rise=2
@@ -39,6 +53,8 @@ meas tran valid_rise when v(valid)=$&half rise=1
 meas tran ovt_rise when v(ovt)=$&half rise=1
 meas tran tsel_q_rise when v(tsel_q)=$&half rise=1
 meas tran idd_avg avg vdd#branch from=reset_rise1 to=reset_rise3
+* clock low and rst_n low before the first edge
+meas tran idd_held avg vdd#branch from=1u to=4.9u
 let cycle = 1/32768
 let release_cycles = (reset_rise1 - 20.005u)/cycle
 let reset_width_cycles = (reset_fall1 - reset_rise1)/cycle
@@ -49,7 +65,8 @@ let valid_after_reset_cycles = (valid_rise - reset_rise1)/cycle
 let ovt_after_reset_cycles = (ovt_rise - reset_rise1)/cycle
 let tsel_q_lead_ns = (reset_rise1 - tsel_q_rise)*1e9
 let seq_current_na = -1e9*idd_avg
-let seq_power_nw = seq_current_na*vdd
+let seq_power_nw = seq_current_na*mean(v(vdd))
+let held_current_na = -1e9*idd_held
 echo "release_cycles = $&release_cycles"
 echo "reset_width_cycles = $&reset_width_cycles"
 echo "sample_width_cycles = $&sample_width_cycles"
@@ -60,10 +77,11 @@ echo "ovt_after_reset_cycles = $&ovt_after_reset_cycles"
 echo "tsel_q_lead_ns = $&tsel_q_lead_ns"
 echo "seq_current_na = $&seq_current_na"
 echo "seq_power_nw = $&seq_power_nw"
-let bad = abs(reset_width_cycles - 1) > 0.01 | abs(sample_width_cycles - 1) > 0.01
-let bad = bad | abs(sample_after_reset_cycles - 7) > 0.01 | abs(period_cycles - 8) > 0.01
-let bad = bad | abs(valid_after_reset_cycles - 8.5) > 0.01 | abs(ovt_after_reset_cycles - 8.5) > 0.01
-let bad = bad | release_cycles < 2 | release_cycles > 3
+echo "held_current_na = $&held_current_na"
+let bad = abs(reset_width_cycles - 1) gt 0.01 or abs(sample_width_cycles - 1) gt 0.01
+let bad = bad or abs(sample_after_reset_cycles - 7) gt 0.01 or abs(period_cycles - 8) gt 0.01
+let bad = bad or abs(valid_after_reset_cycles - 8.5) gt 0.01 or abs(ovt_after_reset_cycles - 8.5) gt 0.01
+let bad = bad or release_cycles lt 2 or release_cycles gt 3
 if bad
   echo "seq_cells: error: reset, sample or valid timing off"
   quit 1

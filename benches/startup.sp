@@ -17,13 +17,13 @@ cov ovt 0 20f
 cva valid 0 20f
 
 .control
-save v(ovt) v(valid) v(xtop.xfront.vh)
+save v(ovt) v(valid) v(xtop.vh)
 tran 0.25u 1m uic
 meas tran tv when v(valid)=0.9 rise=1
 let t_rel = 3.3 * 30.517578125e-6
 let t_third = tv + 16 * 30.517578125e-6
-meas tran vh1 find v(xtop.xfront.vh) at=$&tv
-meas tran vh3 find v(xtop.xfront.vh) at=$&t_third
+meas tran vh1 find v(xtop.vh) at=$&tv
+meas tran vh3 find v(xtop.vh) at=$&t_third
 meas tran ovtmax max v(ovt) from=$&t_rel to=1m
 let held_ratio = vh1 / vh3
 let ovt_max_frac = ovtmax / vecmax(v(vdd))

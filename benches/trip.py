@@ -49,14 +49,14 @@ class Bench:
         if start == "recover":
             reset_at, sample_at, stop_cycles = 7 * CYCLE, 6 * CYCLE, 24
             first_load = 7.5 * CYCLE
-            ic = ".ic v(xf.vb)=0 v(xf.vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
+            ic = ".ic v(vb)=0 v(vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
         else:
             reset_at, sample_at, stop_cycles = 0.0, 7 * CYCLE, 25
             first_load = 8.5 * CYCLE
             if start == "cold":
-                ic = ".ic v(xf.vh)={h} v(cmp)=0\n".format(h=0.5 * vdd)
+                ic = ".ic v(vh)={h} v(cmp)=0\n".format(h=0.5 * vdd)
             else:
-                ic = ".ic v(xf.vb)=0 v(xf.vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
+                ic = ".ic v(vb)=0 v(vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
         text = (
             "trip probe, front end\n"
             f".include {self.header}\n"
@@ -73,7 +73,7 @@ class Bench:
             "xload cmp 0 0 vdd vdd cmpload sky130_fd_sc_hd__inv_1\n"
             + ic
             + ".control\n"
-            "save v(cmp) v(xf.vb) v(xf.vh)\n"
+            "save v(cmp) v(vb) v(vh)\n"
             f"tran 0.25u {stop_cycles * CYCLE:.6e}\n"
             "wrdata trace.txt v(cmp)\n"
             ".endc\n.end\n"
@@ -102,7 +102,7 @@ class Bench:
             + self.pulse("clk", "clk", vdd, 0.5 * CYCLE, 0.5 * CYCLE, CYCLE)
             + "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip\n"
             "cov ovt 0 20f\ncva valid 0 20f\n"
-            f".ic v(xtop.xfront.vh)={0.5 * vdd}\n"
+            f".ic v(xtop.vh)={0.5 * vdd}\n"
             ".control\n"
             "save v(ovt) v(valid)\n"
             f"tran 0.25u {stop:.6e}\n"
