@@ -1,18 +1,18 @@
 #!/bin/sh
 set -u
 cd "$(dirname "$0")/.."
-mkdir -p build
+mkdir -p build/seq
 mode=${1:-rtl}
 cells=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 case "$mode" in
   rtl)
-    iverilog -g2012 -o build/seq_tb_rtl.vvp tb/seq_tb.sv rtl/seq.sv || {
+    iverilog -g2012 -o build/seq/tb_rtl.vvp tb/seq_tb.sv rtl/seq.sv || {
       echo "seq: rtl compilation failed" >&2; exit 1; }
     ;;
   gate)
     sh syn/seq.sh >/dev/null || { echo "seq: synthesis failed" >&2; exit 1; }
-    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq_tb_gate.vvp \
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_gate.vvp \
       tb/seq_tb.sv build/seq/seq.v "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" || {
       echo "seq: gate-level compilation failed" >&2; exit 1; }
     ;;
@@ -21,13 +21,13 @@ case "$mode" in
     ;;
 esac
 
-vvp -n "build/seq_tb_$mode.vvp" > "build/seq_tb_$mode.log" 2>&1 || {
-  echo "seq: simulation failed" >&2; cat "build/seq_tb_$mode.log" >&2; exit 1; }
-grep '^FAIL' "build/seq_tb_$mode.log" >&2
+vvp -n "build/seq/tb_$mode.vvp" > "build/seq/tb_$mode.log" 2>&1 || {
+  echo "seq: simulation failed" >&2; cat "build/seq/tb_$mode.log" >&2; exit 1; }
+grep '^FAIL' "build/seq/tb_$mode.log" >&2
 
 status=0
 for name in failures periods_checked unknown_outputs; do
-  line=$(grep "^$name = [0-9][0-9]*\$" "build/seq_tb_$mode.log")
+  line=$(grep "^$name = [0-9][0-9]*\$" "build/seq/tb_$mode.log")
   if [ -z "$line" ]; then
     echo "seq: $name missing from the output" >&2
     status=1
@@ -36,6 +36,6 @@ for name in failures periods_checked unknown_outputs; do
   fi
 done
 [ $status -eq 0 ] || exit 1
-grep -q '^failures = 0$' "build/seq_tb_$mode.log" || exit 1
-grep -q '^unknown_outputs = 0$' "build/seq_tb_$mode.log" || exit 1
+grep -q '^failures = 0$' "build/seq/tb_$mode.log" || exit 1
+grep -q '^unknown_outputs = 0$' "build/seq/tb_$mode.log" || exit 1
 exit 0

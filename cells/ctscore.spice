@@ -37,9 +37,12 @@ XMS VS TSEL VD VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.
 * cancels part of that of m3 + m5
 XM7 VD VG VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reset pull-up: long limiter ~0.5 uA, then the switch
+* reset pull-up: long limiter ~0.5 uA, then two stacked long switches; their
+* off current feeds vb and holds the core on past the fold at 125 C, so it
+* must stay well under the ~10 nA fold current
 XMR1 NR VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMR2 VB RESETB NR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR2 NS RESETB NR VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR3 VB RESETB NS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * compensation on the gate of m7, kept small: c_vb sets the slow collapse
 * near the fold, and the gates already give ~0.2 pF

@@ -1,13 +1,3 @@
-// Interface contract: OVT may reflect the old TSEL for up to 16.5 clock cycles
-// after a TSEL change, and CLK may stop only while rst_n is low.
-//
-// Nine flip-flops. The first synchroniser stage is release_meta; the second is
-// state[0], which only ever samples release_meta while the state is idle, so
-// exactly one flop sees the asynchronous release and one more sees its output.
-// State codes {reset, sample, state[2:0]}:
-//   idle 0_0_000, armed 0_0_001, cycle 0 after armed 1_0_001,
-//   cycles 1..6 0_0_010..111, cycle 7 0_1_000, cycle 0 after cycle 7 1_0_000.
-// The two cycle 0 codes tell the first period from a complete one.
 module seq (
   input  logic clk,
   input  logic rst_n,
@@ -20,6 +10,12 @@ module seq (
   output logic valid
 );
 
+  // CLK may stop only while rst_n is low: a clock stopped in cycle 0 leaves
+  // the reset pull-up of the core on.
+  //
+  // state codes, {reset, sample, state}:
+  //   idle 0 0 000, armed 0 0 001, first cycle 0 1 0 001,
+  //   cycles 1 to 6 0 0 010 to 111, cycle 7 0 1 000, later cycle 0 1 0 000
   logic       release_meta;
   logic [2:0] state;
   logic       idle;
@@ -33,10 +29,11 @@ module seq (
   // edge that begins a cycle 0
   assign start = armed || sample;
 
-  // cycle 0 entered from cycle 7
+  // cycle 0 entered from cycle 7, the first one with a sample behind it
   assign period_done = reset && !state[0];
 
-  // release synchroniser, first stage
+  // release synchroniser: release_meta, then state[0], which samples
+  // release_meta only from idle, so no other flop sees the first stage
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) release_meta <= 1'b0;
     else        release_meta <= 1'b1;
@@ -57,7 +54,8 @@ module seq (
       else             state <= state + 3'd1;
     end
 
-  // temperature select, held for a whole period
+  // temperature select, held for a whole period, so OVT may reflect the
+  // old TSEL for up to 16.5 clock cycles after a change
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)     tsel_q <= 1'b0;
     else if (start) tsel_q <= tsel;

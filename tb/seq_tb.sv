@@ -98,7 +98,6 @@ module seq_tb;
         cycle = 0;
         period_ok = 1'b1;
         first_reset_at = last_rise;
-        tsel_previous_period = tsel_at_rise;
         latency = last_rise - released_at;
         if (latency < 2.0 * PERIOD - TOLERANCE || latency > 3.0 * PERIOD + TOLERANCE)
           fail($sformatf("first reset %0.3f cycles after release", latency / PERIOD));

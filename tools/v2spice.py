@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Convert a Yosys JSON netlist of sky130_fd_sc_hd cells into a SPICE subcircuit."""
-
 import argparse
 import json
 import re
@@ -203,7 +201,8 @@ def convert(netlist, spice, liberty, source, top=None):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Yosys JSON netlist of sky130_fd_sc_hd cells to a SPICE subcircuit")
     parser.add_argument("netlist", help="Yosys write_json output")
     parser.add_argument("-o", "--output", required=True)
     parser.add_argument("--top")

@@ -1,0 +1,43 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/spelter_trip.toml
+export TMPDIR := /tmp
+
+.PHONY: all build netlist main sim tests test ci clean
+
+all: build
+
+# sequencer: yosys to the kit's cells, then SPICE instances of them
+build/seq/seq.json: rtl/seq.sv syn/seq.ys
+	mkdir -p build/seq
+	yosys -q -l build/seq/yosys.log syn/seq.ys
+
+build/seq/seq.spice: build/seq/seq.json tools/v2spice.py
+	$(PYTHON) tools/v2spice.py build/seq/seq.json -o $@ --source rtl/seq.sv
+
+build: build/seq/seq.spice
+
+# refresh the committed netlist after a change of rtl/seq.sv
+netlist: build/seq/seq.spice
+	cp build/seq/seq.spice cells/seq.spice
+
+# the whole circuit at typical: trip of each tsel, power, ovt trace
+main: build
+	$(SIGNOFF) sim $(CONFIG) whole_trip --corner tt
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+
+sim: build
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+tests: build
+	$(PYTHON) -m pytest -q tests
+	sh benches/seq.sh rtl
+	sh benches/seq.sh gate
+
+test: tests
+
+ci: build tests
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build spec
