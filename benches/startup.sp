@@ -16,8 +16,11 @@ xtop vdd 0 clk rst_n tsel ovt valid spelter_trip
 cov ovt 0 20f
 cva valid 0 20f
 
+* the kit's flip-flops lose their state at looser tolerances
+.option reltol=1e-5
+
 .control
-save v(ovt) v(valid) v(xtop.vh)
+save v(ovt) v(valid) v(vdd) v(xtop.vh)
 tran 0.25u 1m uic
 meas tran tv when v(valid)=0.9 rise=1
 let t_rel = 3.3 * 30.517578125e-6

@@ -6,6 +6,7 @@ Run by signoff as a command bench from the project's root; prints "name = value"
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,13 +30,14 @@ def env(name):
 
 
 class Bench:
-    def __init__(self, whole=False):
+    def __init__(self, whole=False, prefix="run"):
         self.header = Path(env("SIGNOFF_HEADER")).resolve()
         self.netlist = Path(env("SIGNOFF_NETLIST")).resolve()
         if not self.netlist.is_file() or self.netlist.stat().st_size == 0:
             raise SystemExit(f"trip: netlist {self.netlist} missing or empty")
         self.folder = Path(env("SIGNOFF_DIR")).resolve()
         self.whole = whole
+        self.prefix = prefix
         self.count = 0
 
     def pulse(self, name, node, vdd, delay, width, period):
@@ -87,7 +89,7 @@ class Bench:
     def deck_whole(self, temp, vdd, tsel):
         """Whole circuit: supply on, rst_n released after two cycles, three loads."""
         release = 2.3 * CYCLE
-        stop = 36 * CYCLE
+        stop = 30.2 * CYCLE
         text = (
             "trip probe, whole circuit\n"
             f".include {self.header}\n"
@@ -103,6 +105,8 @@ class Bench:
             + "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip\n"
             "cov ovt 0 20f\ncva valid 0 20f\n"
             f".ic v(xtop.vh)={0.5 * vdd}\n"
+            "* the kit's flip-flops lose their state at looser tolerances\n"
+            ".option reltol=1e-5\n"
             ".control\n"
             "save v(ovt) v(valid)\n"
             f"tran 0.25u {stop:.6e}\n"
@@ -113,7 +117,7 @@ class Bench:
 
     def run(self, text, temp):
         self.count += 1
-        folder = self.folder / f"run{self.count:03d}"
+        folder = self.folder / f"{self.prefix}{self.count:03d}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "probe.sp").write_text(text)
         log = ts.run_ngspice("probe.sp", folder)
@@ -161,7 +165,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["trip", "supply", "mc", "whole"])
     args = parser.parse_args()
-    bench = Bench(whole=args.mode == "whole")
+    bench = Bench()
 
     if args.mode == "supply":
         for tsel in (0, 1):
@@ -181,9 +185,20 @@ def main():
         return
 
     if args.mode == "whole":
-        for tsel in (0, 1):
-            rise = bench.rising(vdd, tsel, *WINDOW[tsel])
+        # the front end's trip brackets the whole circuit's; both tsel at once
+        def search(tsel):
+            front = Bench(prefix=f"front{tsel}_")
+            whole = Bench(whole=True, prefix=f"whole{tsel}_")
+            guess = front.rising(vdd, tsel, *WINDOW[tsel])
+            rise = whole.rising(vdd, tsel, guess - 1.5, guess + 1.5, 3.0)
+            return guess, rise, front.count + whole.count
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            results = list(pool.map(search, (0, 1)))
+        for tsel, (guess, rise, count) in enumerate(results):
+            print(f"front_rise_t{tsel}_c = {guess:.2f}")
             print(f"rise_t{tsel}_c = {rise:.2f}")
+            print(f"runs_t{tsel} = {count}")
         return
 
     rises = {}

@@ -16,15 +16,19 @@ xtop vdd 0 clk rst_n tsel ovt valid spelter_trip
 cov ovt 0 20f
 cva valid 0 20f
 
+* the kit's flip-flops lose their state at looser tolerances
+.option reltol=1e-5
+
 .control
-save v(ovt) v(valid) i(vdd) v(xtop.reset)
-tran 0.25u 1.25m
+save v(ovt) v(valid) v(vdd) i(vdd) v(xtop.reset) v(xtop.vb) v(xtop.vh)
+tran 0.25u 1.2m
+wrdata ovt_trace.txt v(ovt) v(valid) v(xtop.vb) v(xtop.vh)
 meas tran tv when v(valid)=0.9 rise=1
 let t_rel = 3.3 * 30.517578125e-6
 let t_settle = tv + 16 * 30.517578125e-6
 let t_end = tv + 24 * 30.517578125e-6
-meas tran ovtmax max v(ovt) from=$&t_rel to=1.25m
-meas tran ovtmin min v(ovt) from=$&tv to=1.25m
+meas tran ovtmax max v(ovt) from=$&t_rel to=1.2m
+meas tran ovtmin min v(ovt) from=$&tv to=1.2m
 meas tran iavg avg i(vdd) from=$&t_settle to=$&t_end
 meas tran treset when v(xtop.reset)=0.9 rise=3
 let t_rend = treset + 30.517578125e-6
