@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/spelter_trip.toml
 export TMPDIR := /tmp
 
-.PHONY: all build netlist main sim tests test ci clean
+.PHONY: all deps build netlist main sim tests test ci clean
 
 all: build
 
@@ -29,7 +29,12 @@ main: build
 sim: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-tests: build
+# python packages the tests import
+deps:
+	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+tests: deps build
 	$(PYTHON) -m pytest -q tests
 	sh benches/seq.sh rtl
 	sh benches/seq.sh gate

@@ -45,7 +45,7 @@ class Bench:
                 f"{width - EDGE:.6e} {period:.6e})\n"
                 f"r{name} {name}src {node} {SOURCE_OHMS}\n")
 
-    def deck_front(self, temp, vdd, tsel, start):
+    def deck_front(self, temp, vdd, tsel, start, loads=4):
         """Front end driven as the sequencer drives it; cycle 0 at t = 0 (cold or hot
         start) or at 7 cycles with the core collapsed (recovery start)."""
         if start == "recover":
@@ -53,7 +53,7 @@ class Bench:
             first_load = 7.5 * CYCLE
             ic = ".ic v(vb)=0 v(vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
         else:
-            reset_at, sample_at, stop_cycles = 0.0, 7 * CYCLE, 25
+            reset_at, sample_at, stop_cycles = 0.0, 7 * CYCLE, 8 * loads + 1
             first_load = 8.5 * CYCLE
             if start == "cold":
                 ic = ".ic v(vh)={h} v(cmp)=0\n".format(h=0.5 * vdd)
@@ -80,16 +80,17 @@ class Bench:
             "wrdata trace.txt v(cmp)\n"
             ".endc\n.end\n"
         )
-        instants = ts.load_instants(first_load, PERIOD, 3 if start != "recover" else 3)
         if start == "recover":
             instants = ts.load_instants(first_load, PERIOD, 3)
-            instants = [t for t in instants if t < stop_cycles * CYCLE]
+        else:
+            instants = ts.load_instants(first_load, PERIOD, loads)
+        instants = [t for t in instants if t < stop_cycles * CYCLE]
         return text, instants
 
-    def deck_whole(self, temp, vdd, tsel):
-        """Whole circuit: supply on, rst_n released after two cycles, three loads."""
+    def deck_whole(self, temp, vdd, tsel, loads=3):
+        """Whole circuit: supply on, rst_n released after two cycles, then loads."""
         release = 2.3 * CYCLE
-        stop = 30.2 * CYCLE
+        stop = (14.2 + 8 * (loads - 1)) * CYCLE
         text = (
             "trip probe, whole circuit\n"
             f".include {self.header}\n"
@@ -126,9 +127,33 @@ class Bench:
         return folder
 
     def probe(self, temp, vdd, tsel, start):
+        """Hot or cold once the last two loads agree. Near the trip the first
+        loads still carry the start state, so an unsettled run is repeated once
+        with more periods before it counts as a failure."""
         temp = round(float(temp), 3)
+        if start == "recover":
+            text, instants = self.deck_front(temp, vdd, tsel, start)
+            folder = self.run(text, temp)
+            times, cmp = ts.read_trace(folder / "trace.txt")
+            decs = ts.decisions(times, cmp, instants, vdd)
+            return ts.recovery_periods(instants, decs, 0.0, PERIOD)
+        for attempt, loads in enumerate((4, 7) if not self.whole else (3, 5)):
+            decs = self.decide(temp, vdd, tsel, start, loads)
+            try:
+                hot = ts.settled(decs)
+                break
+            except ts.TraceError:
+                if attempt:
+                    raise
+                print(f"# {temp} C tsel={tsel} {start}: not settled after "
+                      f"{loads} loads, run again longer", file=sys.stderr)
+        print(f"# run {self.count}: {temp} C tsel={tsel} {start}: "
+              f"{'hot' if hot else 'cold'}", file=sys.stderr)
+        return hot
+
+    def decide(self, temp, vdd, tsel, start, loads):
         if self.whole:
-            text, stop = self.deck_whole(temp, vdd, tsel)
+            text, stop = self.deck_whole(temp, vdd, tsel, loads)
             folder = self.run(text, temp)
             times, (ovt, valid) = ts.read_trace(folder / "trace.txt", columns=2)
             rises = [i for i in range(1, len(valid))
@@ -136,19 +161,12 @@ class Bench:
             if not rises:
                 raise ts.TraceError(f"{folder}: VALID never rose")
             first = times[rises[0]] + 0.5 * CYCLE
-            instants = [t for t in ts.load_instants(first, PERIOD, 4) if t < stop]
-            hot = ts.settled(ts.decisions(times, ovt, instants, vdd))
-        else:
-            text, instants = self.deck_front(temp, vdd, tsel, start)
-            folder = self.run(text, temp)
-            times, cmp = ts.read_trace(folder / "trace.txt")
-            decs = ts.decisions(times, cmp, instants, vdd)
-            if start == "recover":
-                return ts.recovery_periods(instants, decs, 0.0, PERIOD)
-            hot = ts.settled(decs)
-        print(f"# run {self.count}: {temp} C tsel={tsel} {start}: "
-              f"{'hot' if hot else 'cold'}", file=sys.stderr)
-        return hot
+            instants = [t for t in ts.load_instants(first, PERIOD, loads) if t < stop]
+            return ts.decisions(times, ovt, instants, vdd)
+        text, instants = self.deck_front(temp, vdd, tsel, start, loads)
+        folder = self.run(text, temp)
+        times, cmp = ts.read_trace(folder / "trace.txt")
+        return ts.decisions(times, cmp, instants, vdd)
 
     def rising(self, vdd, tsel, lo, hi, step=10.0):
         probe = ts.Recorder(lambda t: self.probe(t, vdd, tsel, "cold"))

@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix.
+
+Core
+----
+
+Temperature sweep of the bistable core
+  A ``.dc temp`` sweep of the closed loop jumped between the on-state and the
+  zero-current state from one point to the next, so the fold could not be read
+  from it. Cause: the loop has two stable states and ngspice restarts its
+  operating point. Fix: the fold was found open loop, with VG forced and the
+  largest VB - VG over VG taken at each temperature; it falls 2.5 mV/K and
+  crosses zero at 76.5 C for K = 3 at tt.
+
+Slow collapse above the fold
+  With Cc at 10 x 10 um (about 0.2 pF) and a comparator threshold near
+  0.33 V, VB at the sample was still 0.32 V at 90 C, 13.5 C above the fold:
+  the sampled trip would have sat about 12 C high. Cause: just past the fold
+  the loop gain is near one over a wide range of VB, so the net discharge
+  current is a small fraction of the core's 12 nA, and VB must travel about
+  0.27 V. Fix: Cc cut to 5 x 5 um, and the comparator threshold moved up to
+  about 0.1 V under the on-state VB at the fold. The sampled trip now lies
+  within about 1 C of the static fold.
+
+Headroom of M4 at ss_cold
+  The first cut (M1/M2 12 x 5 um, M4 10 x 1 um) gave a least margin of
+  -53 mV at ss_cold with TSEL=1: M4's Vds was 34 mV. Cause: at 1.62 V and
+  -20 C the PMOS diode takes 1.07 V and the on-state VB is 1.08 V, so a
+  strong cascode leaves VC just under PG. Fix: M1/M2 30 x 2 um (same
+  60 um2, lower Vsg) and M4 2 x 5 um (larger Vgs). The margin is now
+  +116 mV.
+
+Reset switch leakage at 125 C
+  At ff_hot and fs_cold the trip search found the core still on at 120 C
+  and 145 C. Cause: the off current of the 0.42 x 0.15 um PMOS reset switch
+  flowed into VB and held the core on past its fold, whose current is only
+  about 10 nA. Fix: two stacked 0.42 x 1 um switches. ff_hot now trips at
+  73.4 C (TSEL=0).
+
+Comparator and sample-and-hold
+------------------------------
+
+Comparator input too wide
+  The first comparator (input 7.5 x 0.35 um and 5.6 x 0.35 um) put 16 to
+  31 fF on the hold node and set its threshold near 0.33 V. In the trip
+  bench at tt the last two loads at 90 C disagreed. Cause: the kick on VB
+  from the hold node and the slow collapse (above). Fix: a narrow input,
+  0.42 x 1 um and 0.42 x 1.5 um, near moderate inversion at the threshold.
+
+Long devices without a model
+  A 0.42 x 100 um PMOS load, and later 40 um, had no model bin (the longest
+  is 20 um). Fix: stacks of 20 um devices.
+
+Long NMOS at ss
+  A 0.42 x 20 um NMOS in the comparator's second stage gave a NaN operating
+  point at ss. Fix: L = 10 um.
+
+Crowbar in the second stage
+  In the first hysteresis scheme the inner node sat near mid-rail just past
+  the threshold and an unstarved inverter drew 370 nA. Fix: a long PMOS pair
+  starves the second stage.
+
+Hold switch length
+  Hold switches 0.3 to 1 um long gave a pedestal of -30 to -127 mV and a droop
+  of 25 to 55 mV. Fix: minimum switches; the NMOS diffusion on the hold side
+  is drawn 1.75 times larger so that its junction leakage balances the PMOS
+  junction at 125 C. A dummy compensation device and a compensating diode
+  were tried and dropped (overcompensation, leakage).
+
+Sequencer
+---------
+
+Flip-flops losing their state in ngspice
+  At ngspice's default tolerances, and also at reltol = 1e-4, the kit's
+  flip-flops lost their state in long transients: RESET came twice in four
+  cycles and SAMPLE glitched, even with D held constant in a lone flip-flop.
+  Cause: the simulator, not the circuit. Fix: every deck that simulates the
+  synthesised sequencer sets reltol = 1e-5, at about five times the CPU time.
+
+Icarus reading of ``$isunknown``
+  Icarus Verilog 13 returned true for ``$isunknown`` on a concatenation whose
+  bits were all known. Fix: the bench tests a reduction XOR instead.
