@@ -22,7 +22,8 @@ cva valid 0 20f
 .control
 save v(ovt) v(valid) v(vdd) v(xtop.vh)
 tran 0.25u 1m uic
-meas tran tv when v(valid)=0.9 rise=1
+let half = vecmax(v(vdd)) / 2
+meas tran tv when v(valid)=$&half rise=1
 let t_rel = 3.3 * 30.517578125e-6
 let t_third = tv + 16 * 30.517578125e-6
 meas tran vh1 find v(xtop.vh) at=$&tv

@@ -23,14 +23,18 @@ cva valid 0 20f
 save v(ovt) v(valid) v(vdd) i(vdd) v(xtop.reset) v(xtop.vb) v(xtop.vh)
 tran 0.25u 1.2m
 wrdata ovt_trace.txt v(ovt) v(valid) v(xtop.vb) v(xtop.vh)
-meas tran tv when v(valid)=0.9 rise=1
+let half = vecmax(v(vdd)) / 2
+meas tran tv when v(valid)=$&half rise=1
 let t_rel = 3.3 * 30.517578125e-6
 let t_settle = tv + 16 * 30.517578125e-6
 let t_end = tv + 24 * 30.517578125e-6
 meas tran ovtmax max v(ovt) from=$&t_rel to=1.2m
-meas tran ovtmin min v(ovt) from=$&tv to=1.2m
+* ovt and valid leave the same clock edge through their buffers: the lowest
+* ovt is taken from 1 us after valid rises
+let t_load = tv + 1u
+meas tran ovtmin min v(ovt) from=$&t_load to=1.2m
 meas tran iavg avg i(vdd) from=$&t_settle to=$&t_end
-meas tran treset when v(xtop.reset)=0.9 rise=3
+meas tran treset when v(xtop.reset)=$&half rise=3
 let t_rend = treset + 30.517578125e-6
 meas tran ireset avg i(vdd) from=$&treset to=$&t_rend
 let power_uw = -iavg * 1e6 * vecmax(v(vdd))

@@ -79,6 +79,20 @@ Flip-flops losing their state in ngspice
   Cause: the simulator, not the circuit. Fix: every deck that simulates the
   synthesised sequencer sets reltol = 1e-5, at about five times the CPU time.
 
+Clock race at ff_hot
+  In the first whole-circuit sign-off run at ff_hot, RESET came twice within
+  four cycles after release and VALID rose four cycles late. Cause: CLK
+  reached the flip-flops straight from the pin with a 10 ns edge, and the
+  flip-flops' inner clock inverters switched at different points of that
+  edge, so the synchroniser missed hold at the fast corner. Fix: a kit clock
+  buffer between the CLK pin and the sequencer.
+
+Lowest OVT read at the load edge
+  The same run gave function_hot 0.54 of vdd at sf_hot, 125 C. Cause: the
+  bench took the lowest OVT from the instant VALID crossed 0.9 V, while OVT,
+  which leaves the same clock edge through its own buffer, was still rising.
+  Fix: the lowest OVT is taken from 1 us after VALID crosses half the supply.
+
 Icarus reading of ``$isunknown``
   Icarus Verilog 13 returned true for ``$isunknown`` on a concatenation whose
   bits were all known. Fix: the bench tests a reduction XOR instead.

@@ -25,8 +25,13 @@ CWCM CMP VSS 3f
 .ends spelter_front
 
 .subckt spelter_trip VDD VSS CLK RST_N TSEL OVT VALID
-XSEQ CLK RST_N TSEL CMP RESET SAMPLE TSEL_Q OVTI VALIDI VDD VSS seq
+* clock buffer: a slow edge at the pin reaches the flip-flops' inner clock
+* inverters at different times, and the synchroniser then misses hold
+XBCK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_1
+XSEQ CLKB RST_N TSEL CMP RESET SAMPLE TSEL_Q OVTI VALIDI VDD VSS seq
 XFRONT VDD VSS RESET SAMPLE TSEL_Q CMP VB VH spelter_front
+
+CWCK CLKB VSS 5f
 
 * pin drivers
 XBOV OVTI VSS VSS VDD VDD OVT sky130_fd_sc_hd__buf_2
