@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/spelter_trip.toml
 export TMPDIR := /tmp
 
-.PHONY: all deps build netlist main sim tests test ci clean
+.PHONY: all deps build netlist main sim tests test ci clean vth-step plots
 
 all: build
 
@@ -46,3 +46,14 @@ ci: build tests
 
 clean:
 	rm -rf build spec
+
+# outside CI: rising trip against a step of the nmos threshold (R3)
+vth-step:
+	$(PYTHON) tools/vth_step.py build/vth_step
+
+# datasheet plot: whole circuit at tt from power-up, 40 C and 125 C
+WHOLE_RUNS := build/signoff/spelter_trip.sim.whole/spec/whole
+plots: build
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt
+	$(PYTHON) tools/plot_whole.py $(WHOLE_RUNS)/tt_temp_40_tsel_0 \
+	  $(WHOLE_RUNS)/tt_temp_125_tsel_1 -o doc/whole_tt.png

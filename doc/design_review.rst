@@ -45,8 +45,9 @@ First round
      - serious
      - fs_cold and sf_hot are signed-off corners; M7 is narrow (0.5 um), so its
        larger corner shift cancels part of that of M3 + M5.
-     - ``trip`` at all five corners; the README gives the measured dTc/dVth.
-       Not yet: the +-15 and +-27 mV vth0 step run (``r3_vth_step``).
+     - ``trip`` at all five corners; ``make vth-step`` (outside CI) shifts the
+       NMOS vth0 by 0, +-15 and +-27 mV at tt: 0.339 C/mV at TSEL=0 and
+       0.391 C/mV at TSEL=1, recorded in the README.
    * - R4
      - The trip window budget added up to more than +-15 C.
      - serious
