@@ -3,17 +3,13 @@ SIGNOFF ?= signoff
 CONFIG := signoff/spelter_trip.toml
 export TMPDIR := /tmp
 
-.PHONY: all deps build netlist main sim tests test ci clean vth-step plots
+.PHONY: all deps build netlist main sim tests test ci clean vth-step plots blocks
 
 all: build
 
 # sequencer: yosys to the kit's cells, then SPICE instances of them
-build/seq/seq.json: rtl/seq.sv syn/seq.ys
-	mkdir -p build/seq
-	yosys -q -l build/seq/yosys.log syn/seq.ys
-
-build/seq/seq.spice: build/seq/seq.json tools/v2spice.py
-	$(PYTHON) tools/v2spice.py build/seq/seq.json -o $@ --source rtl/seq.sv
+build/seq/seq.spice: rtl/seq.sv syn/seq.ys syn/seq.sh tools/v2spice.py
+	sh syn/seq.sh
 
 build: build/seq/seq.spice
 
@@ -50,6 +46,13 @@ clean:
 # outside CI: rising trip against a step of the nmos threshold (R3)
 vth-step:
 	$(PYTHON) tools/vth_step.py build/vth_step
+
+# outside CI: block benches at the crossings of the ranges
+blocks:
+	for bench in schmitt_dc sh_droop seq_cells; do \
+	  $(SIGNOFF) sim benches/blocks.toml $$bench --corner ss_cold && \
+	  $(SIGNOFF) sim benches/blocks.toml $$bench --corner ff_hot --at vdd=1.62 || exit 1; \
+	done
 
 # datasheet plot: whole circuit at tt from power-up, 40 C and 125 C
 WHOLE_RUNS := build/signoff/spelter_trip.sim.whole/spec/whole

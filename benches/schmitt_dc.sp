@@ -4,8 +4,8 @@ schmitt comparator: thresholds, hysteresis and supply current
 * supply ramps up from zero in 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
-* slow triangle 0.1 -> 0.6 -> 0.1 V at 0.25 mV/us, then a staircase for the static current
-vtri tri 0 pwl(0 0.1 0.2m 0.1 2.2m 0.6 2.4m 0.6 4.4m 0.1 4.6m 0.1)
+* slow triangle 0.1 -> 0.8 -> 0.1 V at 0.35 mV/us, then a staircase for the static current
+vtri tri 0 pwl(0 0.1 0.2m 0.1 2.2m 0.8 2.4m 0.8 4.4m 0.1 4.6m 0.1)
 vstep src tri pwl(4.6m 0
 + 4.601m 0.05 4.7m 0.05 4.701m 0.15 4.8m 0.15 4.801m 0.2 4.9m 0.2 4.901m 0.25 5.0m 0.25
 + 5.001m 0.3 5.1m 0.3 5.101m 0.35 5.2m 0.35 5.201m 0.45 5.3m 0.45 5.301m 0.55 5.4m 0.55

@@ -109,6 +109,28 @@ The whole circuit's power-up, OVT and VALID at tt, 40 C and 125 C (from
 
 ![whole circuit at tt](doc/whole_tt.png)
 
+## Block benches
+
+Each block's own bench was run once outside CI at the crossings of the ranges
+(`make blocks`, 2026-12-24): slow and cold (ss_cold, -20 C, 1.62 V) and fast and hot
+at low supply (ff_hot, 125 C, 1.62 V). The core's crossings are in the trip rows,
+which run every corner at both supply ends.
+
+| bench | figure | ss_cold | ff_hot, 1.62 V |
+|---|---|---|---|
+| schmitt_dc | rising threshold | 0.608 V | 0.445 V |
+| schmitt_dc | falling threshold | 0.572 V | 0.400 V |
+| schmitt_dc | hysteresis | 36 mV | 46 mV |
+| schmitt_dc | static current, input high | 39 nA | 52 nA |
+| sh_droop | droop to the OVT load (46 us) | 5.0 mV | 9.0 mV |
+| sh_droop | hold node capacitance, low level | 16.8 fF | 12.8 fF |
+| sh_droop | kick on a 1 pF VB, 0.4 V apart | 7.5 mV | 5.9 mV |
+| seq_cells | RESET and SAMPLE width, period | 1, 1, 8 cycles | 1, 1, 8 cycles |
+
+At tt, 27 C the comparator's thresholds are 0.565 V rising and 0.528 V falling.
+The on-state VB at the fold lies about 0.6 V at the TSEL=0 trip, and VB collapses
+toward 0.1 V above it.
+
 ## CPU time
 
 Measured on this 8-core machine on 2026-12-24 with `/usr/bin/time signoff sim
