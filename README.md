@@ -56,7 +56,7 @@ OVT.
 ## Results
 
 Every figure is from the schematic (junction areas and estimated wire loads, no layout
-yet) and comes from the CI run of commit 238369c on 2026-12-24 (`.ci/run`, which runs
+yet) and comes from the CI run of commit b81f4fd on 2026-12-24 (`.ci/run`, which runs
 `signoff run signoff/spelter_trip.toml`), unless the row names another run. Limits are
 the specification's.
 
@@ -134,7 +134,8 @@ toward 0.1 V above it.
 ## CPU time
 
 Measured on this 8-core machine on 2026-12-24 with `/usr/bin/time signoff sim
-signoff/spelter_trip.toml BENCH` at every corner the rows name, one bench at a time:
+signoff/spelter_trip.toml BENCH` at every corner the rows name, one bench at a time, on
+commit 238369c (its circuits and CI benches equal those of b81f4fd):
 
 | bench | runs | CPU time (user) | wall time |
 |---|---|---|---|
@@ -151,7 +152,8 @@ signoff/spelter_trip.toml BENCH` at every corner the rows name, one bench at a t
 A front-end transient of four periods takes about 1.6 s of CPU; a whole-circuit
 transient with the synthesised sequencer takes 45 to 120 s, because the kit's
 flip-flops need reltol = 1e-5 in ngspice (see `doc/failures.rst`). The CI run of
-commit 238369c took 677 s of wall time (11.3 min) and 64 CPU-minutes.
+commit b81f4fd (`.ci/run` on a clean clone, empty HOME) took 736 s of wall time
+(12.3 min) and 71 CPU-minutes.
 
 ## Use
 
