@@ -171,4 +171,4 @@ Four cases were found by reading the plan and the specification again.
      - Interface contract: OVT may reflect the old TSEL for up to 16.5 clock
        cycles after a change.
      - ``seq`` bench: the first load carrying the new TSEL comes at most 16.5
-       cycles after a change in any of the 8 cycles (worst measured 16.17).
+       cycles after a change in any of the 8 cycles.

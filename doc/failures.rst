@@ -39,6 +39,14 @@ Reset switch leakage at 125 C
   about 10 nA. Fix: two stacked 0.42 x 1 um switches. ff_hot now trips at
   73.4 C (TSEL=0).
 
+Trip decisions not settled in three loads
+  In one of the 30 mismatch samples the trip search stopped at 98.5 C
+  (TSEL=1): the last two of three loads read cold, then hot. Cause: at that
+  temperature VB at the sample settles at 0.478 V, inside the comparator's
+  hysteresis, and the cold start (VH at half the supply) and the held state
+  took two periods to wash out. Fix: each probe now reads four loads, and an
+  unsettled probe runs once more with seven before the search fails.
+
 Comparator and sample-and-hold
 ------------------------------
 
