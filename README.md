@@ -155,6 +155,26 @@ flip-flops need reltol = 1e-5 in ngspice (see `doc/failures.rst`). The CI run of
 commit b81f4fd (`.ci/run` on a clean clone, empty HOME) took 736 s of wall time
 (12.3 min) and 71 CPU-minutes.
 
+## Benches
+
+| bench | kind | prints |
+|---|---|---|
+| trip | `benches/trip.py trip`: bracketed bisection to 0.5 C over four-period transients of the front end | rise_t0_c, rise_t1_c, step_c (TSEL=1 less TSEL=0), fall_tN_c, hyst_tN_c = abs(rise - fall), recover_tN_periods |
+| supply | `benches/trip.py supply`, tt: rising trips at 1.62 and 1.98 V | shift_tN_c = abs(rise at 1.62 V - rise at 1.98 V) |
+| trip_mc | `benches/trip.py mc`, one mismatch sample a run | rise_t0_c, rise_t1_c |
+| whole_trip | `benches/trip.py whole`: front-end search, then the whole circuit around its result | rise_t0_c, rise_t1_c |
+| whole | `benches/whole.sp`, whole circuit from power-up | power_uw, ovt_max_frac, ovt_min_frac, reset_cycle_na |
+| loop | `benches/loop.sp`, .ac through the VB/VG break | gain_peak |
+| startup | `benches/startup.sp`, all nodes at 0 V, supply ramp | held_ratio, ovt_max_frac |
+| headroom | `benches/headroom.sp`, on-state operating point, both TSEL | margin_mv |
+| seq | `benches/seq.sh rtl`, Icarus | failures, periods_checked, unknown_outputs |
+
+Differences that a row bounds by a maximum alone (hysteresis, supply shift, and the
+model error to come) are printed as magnitudes, so a negative difference cannot pass.
+A rising trip is the lowest temperature at which a run started cold reads hot at its
+last two OVT loads; a falling trip is the lowest at which a run started hot stays hot.
+Each probe reads CMP at the OVT load instants (CLK's falling edge in cycle 0).
+
 ## Use
 
 Tools: ngspice 45, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, and the
