@@ -40,6 +40,16 @@ class Bench:
         self.prefix = prefix
         self.count = 0
 
+    def preamble(self, title, temp, vdd, tsel, tsel_node):
+        return (f"trip probe, {title}\n"
+                f".include {self.header}\n"
+                f".include {self.netlist}\n"
+                f".include {ROOT / 'top' / 'spelter_trip.spice'}\n"
+                f".temp {temp}\n"
+                f"vdd vdd 0 {vdd}\n"
+                f"vtsel tselsrc 0 {vdd * tsel}\n"
+                f"rtsel tselsrc {tsel_node} {SOURCE_OHMS}\n")
+
     def pulse(self, name, node, vdd, delay, width, period):
         return (f"v{name} {name}src 0 pulse(0 {vdd} {delay:.6e} {EDGE} {EDGE} "
                 f"{width - EDGE:.6e} {period:.6e})\n"
@@ -60,14 +70,7 @@ class Bench:
             else:
                 ic = ".ic v(vb)=0 v(vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
         text = (
-            "trip probe, front end\n"
-            f".include {self.header}\n"
-            f".include {self.netlist}\n"
-            f".include {ROOT / 'top' / 'spelter_trip.spice'}\n"
-            f".temp {temp}\n"
-            f"vdd vdd 0 {vdd}\n"
-            f"vtsel tselsrc 0 {vdd * tsel}\n"
-            f"rtsel tselsrc tsel_q {SOURCE_OHMS}\n"
+            self.preamble("front end", temp, vdd, tsel, "tsel_q")
             + self.pulse("reset", "reset", vdd, reset_at, CYCLE, PERIOD)
             + self.pulse("sample", "sample", vdd, sample_at, CYCLE, PERIOD)
             + "xf vdd 0 reset sample tsel_q cmp vb vh spelter_front\n"
@@ -92,15 +95,8 @@ class Bench:
         release = 2.3 * CYCLE
         stop = (14.2 + 8 * (loads - 1)) * CYCLE
         text = (
-            "trip probe, whole circuit\n"
-            f".include {self.header}\n"
-            f".include {self.netlist}\n"
-            f".include {ROOT / 'top' / 'spelter_trip.spice'}\n"
-            f".temp {temp}\n"
-            f"vdd vdd 0 {vdd}\n"
-            f"vtsel tselsrc 0 {vdd * tsel}\n"
-            f"rtsel tselsrc tsel {SOURCE_OHMS}\n"
-            f"vrst rstsrc 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})\n"
+            self.preamble("whole circuit", temp, vdd, tsel, "tsel")
+            + f"vrst rstsrc 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})\n"
             f"rrst rstsrc rst_n {SOURCE_OHMS}\n"
             + self.pulse("clk", "clk", vdd, 0.5 * CYCLE, 0.5 * CYCLE, CYCLE)
             + "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip\n"
