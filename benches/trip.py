@@ -83,11 +83,8 @@ class Bench:
             "wrdata trace.txt v(cmp)\n"
             ".endc\n.end\n"
         )
-        if start == "recover":
-            instants = ts.load_instants(first_load, PERIOD, 3)
-        else:
-            instants = ts.load_instants(first_load, PERIOD, loads)
-        instants = [t for t in instants if t < stop_cycles * CYCLE]
+        instants = [t for t in ts.load_instants(first_load, PERIOD, loads)
+                    if t < stop_cycles * CYCLE]
         return text, instants
 
     def deck_whole(self, temp, vdd, tsel, loads=3):
@@ -128,13 +125,10 @@ class Bench:
         with more periods before it counts as a failure."""
         temp = round(float(temp), 3)
         if start == "recover":
-            text, instants = self.deck_front(temp, vdd, tsel, start)
-            folder = self.run(text, temp)
-            times, cmp = ts.read_trace(folder / "trace.txt")
-            decs = ts.decisions(times, cmp, instants, vdd)
+            instants, decs = self.decide(temp, vdd, tsel, start, 3)
             return ts.recovery_periods(instants, decs, 0.0, PERIOD)
         for attempt, loads in enumerate((4, 7) if not self.whole else (3, 5)):
-            decs = self.decide(temp, vdd, tsel, start, loads)
+            _, decs = self.decide(temp, vdd, tsel, start, loads)
             try:
                 hot = ts.settled(decs)
                 break
@@ -158,11 +152,11 @@ class Bench:
                 raise ts.TraceError(f"{folder}: VALID never rose")
             first = times[rises[0]] + 0.5 * CYCLE
             instants = [t for t in ts.load_instants(first, PERIOD, loads) if t < stop]
-            return ts.decisions(times, ovt, instants, vdd)
+            return instants, ts.decisions(times, ovt, instants, vdd)
         text, instants = self.deck_front(temp, vdd, tsel, start, loads)
         folder = self.run(text, temp)
         times, cmp = ts.read_trace(folder / "trace.txt")
-        return ts.decisions(times, cmp, instants, vdd)
+        return instants, ts.decisions(times, cmp, instants, vdd)
 
     def rising(self, vdd, tsel, lo, hi, step=10.0):
         probe = ts.Recorder(lambda t: self.probe(t, vdd, tsel, "cold"))

@@ -6,7 +6,6 @@ Outside CI: python3 tools/vth_step.py [build/vth_step]
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,7 +13,6 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 COMBINED = KIT / "libs.tech" / "combined"
 CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 SHIFTS_MV = (-27, -15, 0, 15, 27)
-WINDOW = {0: (60.0, 90.0), 1: (85.0, 115.0)}
 
 MODELS = [
     "continuous/parameters_fet_tt.spice",
@@ -60,21 +58,17 @@ def main():
     sys.path.insert(0, str(ROOT / "benches"))
     import trip
 
-    def search(job):
-        shift, tsel = job
-        folder = out / f"shift{shift:+d}_tsel{tsel}"
-        folder.mkdir(exist_ok=True)
-        (folder / "header.spice").write_text(header(shift))
-        os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
-        os.environ["SIGNOFF_NETLIST"] = str(netlist)
-        os.environ["SIGNOFF_DIR"] = str(folder)
-        bench = trip.Bench()
-        return bench.rising(1.8, tsel, *WINDOW[tsel])
-
-    jobs = [(shift, tsel) for tsel in (0, 1) for shift in SHIFTS_MV]
-    # the environment is read when each bench starts: one job at a time
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        rises = dict(zip(jobs, pool.map(search, jobs)))
+    os.environ["SIGNOFF_NETLIST"] = str(netlist)
+    rises = {}
+    for tsel in (0, 1):
+        for shift in SHIFTS_MV:
+            folder = out / f"shift{shift:+d}_tsel{tsel}"
+            folder.mkdir(exist_ok=True)
+            (folder / "header.spice").write_text(header(shift))
+            os.environ["SIGNOFF_HEADER"] = str(folder / "header.spice")
+            os.environ["SIGNOFF_DIR"] = str(folder)
+            bench = trip.Bench()
+            rises[(shift, tsel)] = bench.rising(1.8, tsel, *trip.WINDOW[tsel])
     for tsel in (0, 1):
         for shift in SHIFTS_MV:
             print(f"rise_t{tsel}_shift{shift:+d}mv_c = {rises[(shift, tsel)]:.2f}")
