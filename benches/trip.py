@@ -9,6 +9,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
@@ -20,6 +22,10 @@ EDGE = 10e-9
 SOURCE_OHMS = "10k"
 WINDOW = {0: (60.0, 90.0), 1: (85.0, 115.0)}
 MC_CENTRE = {0: 77.0, 1: 100.0}
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+# core nodes that set the drain-source voltages of m1 to m6
+CORE_NODES = ("vb", "pg", "va", "vc", "vd", "vs")
 
 
 def env(name):
@@ -55,9 +61,10 @@ class Bench:
                 f"{width - EDGE:.6e} {period:.6e})\n"
                 f"r{name} {name}src {node} {SOURCE_OHMS}\n")
 
-    def deck_front(self, temp, vdd, tsel, start, loads=4):
+    def deck_front(self, temp, vdd, tsel, start, loads=4, nodes=False):
         """Front end driven as the sequencer drives it; cycle 0 at t = 0 (cold or hot
-        start) or at 7 cycles with the core collapsed (recovery start)."""
+        start) or at 7 cycles with the core collapsed (recovery start). With nodes,
+        the core's inner nodes go to nodes.txt as well."""
         if start == "recover":
             reset_at, sample_at, stop_cycles = 7 * CYCLE, 6 * CYCLE, 24
             first_load = 7.5 * CYCLE
@@ -69,6 +76,8 @@ class Bench:
                 ic = ".ic v(vh)={h} v(cmp)=0\n".format(h=0.5 * vdd)
             else:
                 ic = ".ic v(vb)=0 v(vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
+        probes = [core_node(name) for name in CORE_NODES] if nodes else []
+        saved = " ".join(f"v({name})" for name in probes)
         text = (
             self.preamble("front end", temp, vdd, tsel, "tsel_q")
             + self.pulse("reset", "reset", vdd, reset_at, CYCLE, PERIOD)
@@ -78,10 +87,11 @@ class Bench:
             "xload cmp 0 0 vdd vdd cmpload sky130_fd_sc_hd__inv_1\n"
             + ic
             + ".control\n"
-            "save v(cmp) v(vb) v(vh)\n"
+            f"save v(cmp) v(vb) v(vh) {saved}\n"
             f"tran 0.25u {stop_cycles * CYCLE:.6e}\n"
             "wrdata trace.txt v(cmp)\n"
-            ".endc\n.end\n"
+            + (f"wrdata nodes.txt {saved}\n" if probes else "")
+            + ".endc\n.end\n"
         )
         instants = [t for t in ts.load_instants(first_load, PERIOD, loads)
                     if t < stop_cycles * CYCLE]
@@ -158,6 +168,22 @@ class Bench:
         times, cmp = ts.read_trace(folder / "trace.txt")
         return instants, ts.decisions(times, cmp, instants, vdd)
 
+    def headroom(self, vdd, tsel, temp, loads=4):
+        """Drain-source voltages of m1 to m6 at the last SAMPLE instant of a cold
+        start at temp, which must still read cold."""
+        temp = round(float(temp), 3)
+        text, instants = self.deck_front(temp, vdd, tsel, "cold", loads, nodes=True)
+        folder = self.run(text, temp)
+        times, cmp = ts.read_trace(folder / "trace.txt")
+        if ts.settled(ts.decisions(times, cmp, instants, vdd)):
+            raise ts.TraceError(f"{folder}: reads hot at {temp} C, below the trip")
+        times, levels = ts.read_trace(folder / "nodes.txt", columns=len(CORE_NODES))
+        # sample opens at the end of cycle 7; read just before the edge
+        instant = (8 + 8 * (loads - 1)) * CYCLE - 0.2e-6
+        at = {name: float(np.interp(instant, times, level))
+              for name, level in zip(CORE_NODES, levels)}
+        return drain_voltages(at, vdd, tsel)
+
     def rising(self, vdd, tsel, lo, hi, step=10.0):
         probe = ts.Recorder(lambda t: self.probe(t, vdd, tsel, "cold"))
         lo, hi = ts.widen(probe, lo, hi, step, 3)
@@ -169,9 +195,38 @@ class Bench:
         return ts.bisect_falling(probe, lo, hi, 0.5, 16)
 
 
+def core_node(name):
+    return "vb" if name == "vb" else f"xf.xcore.{name}"
+
+
+def drain_voltages(at, vdd, tsel):
+    """Vds of m1 to m6 from the core's node voltages; with tsel = 1 the switched m6
+    units see vc - vs."""
+    vds = {
+        "m1": vdd - at["vb"],
+        "m2": vdd - at["pg"],
+        "m3": at["vb"] - at["va"],
+        "m5": at["va"],
+        "m4": at["pg"] - at["vc"],
+        "m6": at["vc"] - at["vd"],
+    }
+    if tsel:
+        vds["m6_switched"] = at["vc"] - at["vs"]
+    return vds
+
+
+def least_margin_mv(vds, temp):
+    """Least Vds less 4kT/q, in mV, and the device that sets it."""
+    if not vds:
+        raise ValueError("no drain-source voltages")
+    four_vt = 4.0 * BOLTZMANN * (float(temp) + 273.15) / CHARGE
+    device = min(vds, key=vds.get)
+    return (vds[device] - four_vt) * 1000.0, device
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["trip", "supply", "mc", "whole"])
+    parser.add_argument("mode", choices=["trip", "supply", "mc", "whole", "headroom"])
     args = parser.parse_args()
     bench = Bench()
 
@@ -190,6 +245,20 @@ def main():
             centre = MC_CENTRE[tsel]
             rise = bench.rising(vdd, tsel, centre - 8.0, centre + 8.0, 8.0)
             print(f"rise_t{tsel}_c = {rise:.2f}")
+        return
+
+    if args.mode == "headroom":
+        # m6 leaves saturation first near the fold: read 1 c below each trip
+        for tsel in (0, 1):
+            rise = bench.rising(vdd, tsel, *WINDOW[tsel])
+            temp = rise - 1.0
+            vds = bench.headroom(vdd, tsel, temp)
+            margin, device = least_margin_mv(vds, temp)
+            print(f"rise_t{tsel}_c = {rise:.2f}")
+            for name, value in vds.items():
+                print(f"vds_t{tsel}_{name}_mv = {1000 * value:.1f}")
+            print(f"# tsel={tsel}: least margin at {device}", file=sys.stderr)
+            print(f"margin_t{tsel}_mv = {margin:.2f}")
         return
 
     if args.mode == "whole":

@@ -2,17 +2,18 @@
 .subckt ctscore VDD VSS RESETB TSEL VB VG
 
 * pmos mirror, 60 um2 each for matching; wide and short for a low vsg at
-* ss_cold, which leaves m4 its vds
-XM1 VB PG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* ss_cold, which leaves m4 its vds under a strong cascode
+XM1 VB PG VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM2 PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* left stack, two diodes set vb; wide for deep weak inversion at ~12 nA
-XM3 VB VB VA VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* left stack, two diodes set vb; wide for deep weak inversion at ~12 nA.
+* m3's width centres both trips in their windows (20 um sat 2 C high)
+XM3 VB VB VA VSS sky130_fd_pr__nfet_01v8 W=22 L=1 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XM5 VA VA VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* cascode, weak: its vgs drops vc below pg by the vds that m4 needs at
-* 1.62 V, -20 C, while m6 keeps its own at the hot trip
-XM4 PG VG VC VSS sky130_fd_pr__nfet_01v8 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode, strong: its small vgs keeps m6 saturated up to the hot trip,
+* where vb is lowest; a weak 2 x 5 um one left m6 at 4kT/q there
+XM4 PG VG VC VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * m6, three units of m5 always on: K = 3 for the 75 C trip
 XM6A VC VA VD VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
@@ -48,11 +49,4 @@ XMR3 VB RESETB NS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd
 * near the fold, and the gates already give ~0.2 pF
 XCC VG VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
-* wire estimates
-CWB VB VSS 5f
-CWG VG VSS 5f
-CWA VA VSS 5f
-CWP PG VSS 5f
-CWC VC VSS 3f
-CWD VD VSS 3f
 .ends ctscore

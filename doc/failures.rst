@@ -32,6 +32,33 @@ Headroom of M4 at ss_cold
   60 um2, lower Vsg) and M4 2 x 5 um (larger Vgs). The margin is now
   +116 mV.
 
+M6 out of saturation at the hot trip
+  With M4 at 2 x 5 um, M6's Vds 1 C below the rising trip at sf_hot, 1.62 V
+  was 106 mV (TSEL=0) and 65 mV (TSEL=1), 11 and 59 mV under 4kT/q. Cause:
+  M4's gate sits at VB, which is lowest at the hot trip, and the weak cascode
+  took 0.42 V of it as Vgs, so VC came down onto VD. M6 in its linear region
+  also gave less than its share of current, which had pulled the trips about
+  1.5 C low. The fix was found in six sizings, each run on a copy with
+  ``headroom_trip`` (sf_hot at 1.62 V, fs_cold at 1.98 V) and ``headroom``
+  (ss_cold) on 2026-12-25:
+
+  ============================== ============ =========== =========================
+  sizing                          hot margin   ss_cold     TSEL=0 trip at fs_cold
+  ============================== ============ =========== =========================
+  M4 8 x 2                        +17 mV       +47 mV      86.95 C
+  M4 20 x 1                       +55 mV       +14 mV      86.95 C
+  M4 8 x 2, M1/M2 60 x 1          +18 mV       +137 mV     87.89 C
+  M4 20 x 1, M1/M2 60 x 1         +55 mV       +103 mV     88.36 C
+  same, M3 25 x 1                 +55 mV       +111 mV     84.14 C (TSEL=1 at
+                                                           sf_hot 86.17 C)
+  same, M3 22 x 1 (kept)          +56 mV       +107 mV     86.48 C
+  ============================== ============ =========== =========================
+
+  The hot margin is the least over both TSEL (TSEL=1 sets it). A strong
+  cascode alone takes M4's own margin at ss_cold, so M1/M2 went to 60 x 1 um
+  (the same area) for a lower Vsg. M3's width then set the trips back where
+  they were.
+
 Reset switch leakage at 125 C
   At ff_hot and fs_cold the trip search found the core still on at 120 C
   and 145 C. Cause: the off current of the 0.42 x 0.15 um PMOS reset switch

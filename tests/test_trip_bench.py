@@ -91,3 +91,46 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit):
         trip.Bench()
+
+
+def test_the_core_nodes_go_to_their_own_trace(bench):
+    text, _ = bench.deck_front(80.0, 1.8, 0, "cold", nodes=True)
+    line = re.search(r"^wrdata nodes.txt (.*)$", text, re.M).group(1)
+    assert line.split() == ["v(vb)", "v(xf.xcore.pg)", "v(xf.xcore.va)",
+                            "v(xf.xcore.vc)", "v(xf.xcore.vd)", "v(xf.xcore.vs)"]
+    plain, _ = bench.deck_front(80.0, 1.8, 0, "cold")
+    assert "nodes.txt" not in plain
+
+
+LEVELS = {"vb": 0.6, "pg": 1.0, "va": 0.25, "vc": 0.3, "vd": 0.05, "vs": 0.07}
+
+
+def test_drain_voltages_from_known_nodes():
+    vds = trip.drain_voltages(LEVELS, 1.8, 0)
+    assert vds == pytest.approx({"m1": 1.2, "m2": 0.8, "m3": 0.35, "m5": 0.25,
+                                 "m4": 0.7, "m6": 0.25})
+    assert trip.drain_voltages(LEVELS, 1.8, 1)["m6_switched"] == pytest.approx(0.23)
+
+
+def test_a_missing_node_fails():
+    levels = dict(LEVELS)
+    del levels["vc"]
+    with pytest.raises(KeyError):
+        trip.drain_voltages(levels, 1.8, 0)
+
+
+def test_margin_is_the_least_vds_less_four_thermal_voltages():
+    # 4kT/q is 103.4 mV at 27 C and 136.7 mV at 123.5 C
+    margin, device = trip.least_margin_mv({"m4": 0.3, "m6": 0.2}, 27.0)
+    assert device == "m6"
+    assert margin == pytest.approx(200.0 - 103.4, abs=0.1)
+    margin, device = trip.least_margin_mv({"m6": 0.3, "m4": 0.2}, 123.5)
+    assert device == "m4"
+    assert margin == pytest.approx(200.0 - 136.7, abs=0.1)
+
+
+def test_a_margin_can_be_negative():
+    margin, _ = trip.least_margin_mv({"m6": 0.05}, 27.0)
+    assert margin == pytest.approx(50.0 - 103.4, abs=0.1)
+    with pytest.raises(ValueError):
+        trip.least_margin_mv({}, 27.0)
