@@ -36,15 +36,26 @@ def env(name):
 
 
 class Bench:
-    def __init__(self, whole=False, prefix="run"):
+    def __init__(self, whole=False, prefix="run", cycles=ts.CYCLES, netlist=None,
+                 lenient=False):
+        """cycles: clock cycles a reset period (RESET in the first, SAMPLE in the
+        last); netlist: cells in place of $SIGNOFF_NETLIST; lenient: a load that
+        catches CMP mid-swing reads it against vdd/2."""
         self.header = Path(env("SIGNOFF_HEADER")).resolve()
-        self.netlist = Path(env("SIGNOFF_NETLIST")).resolve()
+        self.netlist = Path(netlist or env("SIGNOFF_NETLIST")).resolve()
         if not self.netlist.is_file() or self.netlist.stat().st_size == 0:
             raise SystemExit(f"trip: netlist {self.netlist} missing or empty")
         self.folder = Path(env("SIGNOFF_DIR")).resolve()
         self.whole = whole
         self.prefix = prefix
         self.count = 0
+        if int(cycles) != cycles or cycles < 3:
+            raise ValueError(f"a period needs at least 3 whole cycles, got {cycles}")
+        if whole and cycles != ts.CYCLES:
+            raise ValueError("the whole circuit's period is the sequencer's")
+        self.lenient = lenient
+        self.cycles = int(cycles)
+        self.period = PERIOD if cycles == ts.CYCLES else cycles * CYCLE
 
     def preamble(self, title, temp, vdd, tsel, tsel_node):
         return (f"trip probe, {title}\n"
@@ -61,27 +72,41 @@ class Bench:
                 f"{width - EDGE:.6e} {period:.6e})\n"
                 f"r{name} {name}src {node} {SOURCE_OHMS}\n")
 
-    def deck_front(self, temp, vdd, tsel, start, loads=4, nodes=False):
+    def deck_front(self, temp, vdd, tsel, start, loads=4, nodes=False, held=None,
+                   waves=False):
         """Front end driven as the sequencer drives it; cycle 0 at t = 0 (cold or hot
         start) or at 7 cycles with the core collapsed (recovery start). With nodes,
-        the core's inner nodes go to nodes.txt as well."""
+        the core's inner nodes go to nodes.txt as well. Start "held" presets only
+        the held voltage and CMP, from held = (volts, hot); with waves, vb and vh
+        go to waves.txt."""
+        cycles = self.cycles
         if start == "recover":
+            if cycles != ts.CYCLES:
+                raise ValueError("the recovery start is laid out for 8 cycles")
             reset_at, sample_at, stop_cycles = 7 * CYCLE, 6 * CYCLE, 24
             first_load = 7.5 * CYCLE
             ic = ".ic v(vb)=0 v(vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
         else:
-            reset_at, sample_at, stop_cycles = 0.0, 7 * CYCLE, 8 * loads + 1
-            first_load = 8.5 * CYCLE
+            reset_at, sample_at = 0.0, (cycles - 1) * CYCLE
+            stop_cycles = cycles * loads + 1
+            first_load = (cycles + 0.5) * CYCLE
             if start == "cold":
                 ic = ".ic v(vh)={h} v(cmp)=0\n".format(h=0.5 * vdd)
-            else:
+            elif start == "hot":
                 ic = ".ic v(vb)=0 v(vh)=0 v(cmp)={vdd}\n".format(vdd=vdd)
+            elif start == "held":
+                volts, hot = held if held is not None else (None, None)
+                if volts is None or not 0.0 <= volts <= vdd or hot not in (0, 1):
+                    raise ValueError(f"held start needs (0 to vdd, hot), got {held}")
+                ic = f".ic v(vh)={volts} v(cmp)={vdd if hot else 0}\n"
+            else:
+                raise ValueError(f"unknown start {start!r}")
         probes = [core_node(name) for name in CORE_NODES] if nodes else []
         saved = " ".join(f"v({name})" for name in probes)
         text = (
             self.preamble("front end", temp, vdd, tsel, "tsel_q")
-            + self.pulse("reset", "reset", vdd, reset_at, CYCLE, PERIOD)
-            + self.pulse("sample", "sample", vdd, sample_at, CYCLE, PERIOD)
+            + self.pulse("reset", "reset", vdd, reset_at, CYCLE, self.period)
+            + self.pulse("sample", "sample", vdd, sample_at, CYCLE, self.period)
             + "xf vdd 0 reset sample tsel_q cmp vb vh spelter_front\n"
             "* the sequencer's input stands as the comparator's load\n"
             "xload cmp 0 0 vdd vdd cmpload sky130_fd_sc_hd__inv_1\n"
@@ -91,9 +116,10 @@ class Bench:
             f"tran 0.25u {stop_cycles * CYCLE:.6e}\n"
             "wrdata trace.txt v(cmp)\n"
             + (f"wrdata nodes.txt {saved}\n" if probes else "")
+            + ("wrdata waves.txt v(vb) v(vh)\n" if waves else "")
             + ".endc\n.end\n"
         )
-        instants = [t for t in ts.load_instants(first_load, PERIOD, loads)
+        instants = [t for t in ts.load_instants(first_load, self.period, loads)
                     if t < stop_cycles * CYCLE]
         return text, instants
 
@@ -166,7 +192,12 @@ class Bench:
         text, instants = self.deck_front(temp, vdd, tsel, start, loads)
         folder = self.run(text, temp)
         times, cmp = ts.read_trace(folder / "trace.txt")
-        return instants, ts.decisions(times, cmp, instants, vdd)
+        if self.lenient:
+            try:
+                ts.decisions(times, cmp, instants, vdd)
+            except ts.TraceError as error:
+                print(f"# {folder.name}: {error}; read against vdd/2", file=sys.stderr)
+        return instants, ts.decisions(times, cmp, instants, vdd, at_half=self.lenient)
 
     def headroom(self, vdd, tsel, temp, loads=4):
         """Drain-source voltages of m1 to m6 at the last SAMPLE instant of a cold
@@ -184,15 +215,15 @@ class Bench:
               for name, level in zip(CORE_NODES, levels)}
         return drain_voltages(at, vdd, tsel)
 
-    def rising(self, vdd, tsel, lo, hi, step=10.0):
+    def rising(self, vdd, tsel, lo, hi, step=10.0, resolution=0.5, max_runs=16):
         probe = ts.Recorder(lambda t: self.probe(t, vdd, tsel, "cold"))
         lo, hi = ts.widen(probe, lo, hi, step, 3)
-        return ts.bisect(probe, lo, hi, 0.5, 16)
+        return ts.bisect(probe, lo, hi, resolution, max_runs)
 
-    def falling(self, vdd, tsel, rise):
+    def falling(self, vdd, tsel, rise, resolution=0.5, max_runs=16):
         probe = ts.Recorder(lambda t: self.probe(t, vdd, tsel, "hot"))
         lo, hi = ts.widen(probe, rise - 4.0, rise + 1.0, 3.0, 3)
-        return ts.bisect_falling(probe, lo, hi, 0.5, 16)
+        return ts.bisect_falling(probe, lo, hi, resolution, max_runs)
 
 
 def core_node(name):

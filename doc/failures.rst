@@ -59,6 +59,34 @@ M6 out of saturation at the hot trip
   (the same area) for a lower Vsg. M3's width then set the trips back where
   they were.
 
+Period term above the 1 C of the review
+  On the extracted core at fs_cold, TSEL=0, the rising trip found with a
+  16-cycle period lies 1.35 C below the 8-cycle trip (``make r2-collapse``,
+  2026-12-25), so the 8-cycle trip carries a period term of roughly 1.7 C
+  if the excess scales as the square of the collapse time. Cause: the
+  collapse after RESET is slow near the fold, and it moves VA as well as VB;
+  VA carries the gates of M5 and the twelve M6 units, about 2.8 pF, beside
+  the 0.3 to 0.5 pF on VB and VG. Attempt 1: M4 at 10 x 0.5 um (same W/L,
+  a quarter of the gate area) gave 0.88 C against 1.06 C on the schematic,
+  but M6's margin 1 C below the TSEL=1 trip at sf_hot fell from 56 to 39 mV,
+  so it was not kept. Open in ``signoff/pending`` (r2_period_term).
+
+Comparator threshold close to the on-state VB
+  With TSEL=0 the on-state VB at the SAMPLE instant 0.5 C below the rising
+  trip clears the comparator's rising threshold by 0.4 to 35.6 mV over the
+  corners (``make d3-fall-mc``), against 50 mV in the review. Attempt 1, on a
+  copy on 2026-12-25 (with M4 also at 10 x 0.5 um): the input devices
+  tripled (three 0.42 x 1 um fingers each) moved both thresholds down by 60
+  to 65 mV and the margin rose by only 8 to 34 mV, and the VB left after the
+  collapse at 125 C then lay above the falling threshold at ss and fs (-6 and
+  -9 mV at 1.98 V), so OVT could read cold at 125 C. Cause: the window between
+  the on-state VB at the TSEL=0 fold and the collapsed VB at 125 C is narrower
+  than two 50 mV margins, the comparator's 43 mV hysteresis and its fall of
+  about 0.8 mV/K. The threshold was kept. The falling trip over 30 mismatch
+  samples at fs_cold stays within 0.37 C of the rising one, because VB drops
+  steeply just past the fold. Open in ``signoff/pending``
+  (d3_comparator_margin).
+
 Reset switch leakage at 125 C
   At ff_hot and fs_cold the trip search found the core still on at 120 C
   and 145 C. Cause: the off current of the 0.42 x 0.15 um PMOS reset switch
@@ -73,6 +101,40 @@ Trip decisions not settled in three loads
   hysteresis, and the cold start (VH at half the supply) and the held state
   took two periods to wash out. Fix: each probe now reads four loads, and an
   unsettled probe runs once more with seven before the search fails.
+
+Layout
+------
+
+Metal-1 area at the TSEL switch's gate
+  The generator's gate contact on the 0.15 um gate of MS had a metal-1 pad of
+  0.067 um2, under the 0.083 um2 minimum, and both DRC decks flagged it.
+  Cause: with a gate that short the pad is only 0.29 x 0.23 um. Fix: the
+  layout script extends that pad's metal 1 by 0.35 um away from the
+  diffusion.
+
+Metal-3 area at the VG via stack
+  The metal 3 of the via2 and via3 stack that brings Cc's top plate down to
+  the VG wire was under the 0.24 um2 minimum. Cause: the two vias' own
+  metal-3 pads are smaller than that, even together. Fix: a 0.5 x 0.5 um
+  metal-3 patch at the stack.
+
+Review runs
+-----------
+
+CMP caught mid-swing at a load
+  A first mismatch run of the falling trip lost a sample: at TSEL=1 and
+  111.95 C the held VH lay within about 1 mV of the falling threshold, and
+  the hold droop carried it across during the hold, so CMP read 0.374 V at
+  the load and the decision raised an error. Fix: the review searches read
+  such a load against half the supply, as the OVT flip-flop does, and log
+  it. The benches that CI runs keep the strict reading, where such a load
+  fails the run.
+
+Ramp bias in the comparator thresholds
+  The block bench's ramp (0.35 mV/us) put the starved comparator's delay,
+  about 3.5 mV, on each threshold it read (0.5214 V against 0.5179 V from a
+  ramp ten times slower at ss_cold, 80.2 C). Fix: the review runs read the
+  thresholds from a 35 uV/us ramp.
 
 Comparator and sample-and-hold
 ------------------------------

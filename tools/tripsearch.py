@@ -96,8 +96,10 @@ def load_instants(t_first, period, count):
     return [t_first + k * period for k in range(count)]
 
 
-def decisions(times, values, instants, vdd):
-    """Hot (True) or cold (False) at each instant, from the interpolated level."""
+def decisions(times, values, instants, vdd, at_half=False):
+    """Hot (True) or cold (False) at each instant, from the interpolated level.
+    A level between the two fractions (the comparator still switching at the
+    load) raises, or with at_half is read against vdd/2, as a flip-flop would."""
     if vdd <= 0:
         raise ValueError(f"vdd must be positive, got {vdd}")
     times = np.asarray(times, dtype=float)
@@ -112,6 +114,8 @@ def decisions(times, values, instants, vdd):
             result.append(True)
         elif level < LOW_FRACTION * vdd:
             result.append(False)
+        elif at_half:
+            result.append(level > 0.5 * vdd)
         else:
             raise TraceError(f"CMP at {level:.3f} V at {instant:.6g} s: neither high "
                              f"nor low (vdd {vdd} V)")
