@@ -37,8 +37,11 @@ First round
        comparator threshold about 0.1 V under the on-state VB at the fold,
        so the collapse needs to travel only that far within cycles 1 to 7.
      - ``trip`` at five corners measures the sampled trip, period term
-       included. Not yet: the collapse deck at trip + 1 and + 2 C and the 8-
-       against 16-cycle comparison (``r2_collapse``).
+       included. ``make r2-collapse`` (fs_cold, TSEL=0, core extracted): VB
+       at the SAMPLE instant lies 36, 67 and 106 mV under the falling
+       threshold at trip + 0.5, + 1 and + 2 C, and the 16-cycle trip lies
+       1.35 C under the 8-cycle one, against 1 C. Open
+       (``r2_period_term``).
    * - R3
      - The skewed sections move the NMOS threshold by +-27 mV, about +-11.6 C
        at 0.43 C/mV.
@@ -56,22 +59,27 @@ First round
    * - R5
      - Mismatch of a small PMOS mirror alone takes sigma near the 4 C row.
      - serious
-     - M1/M2 30 x 2 um (60 um2 each), not lvt; M5 25 um2.
-     - ``trip_mc``, 30 samples (sigma rows). Not yet: the 1 mV gate-offset
-       run per device (``r5_sensitivity``).
+     - M1/M2 60 x 1 um (60 um2 each), not lvt; M5 25 um2.
+     - ``trip_mc``, 30 samples on the extracted core (sigma rows).
+       ``make r5-sensitivity`` (tt, schematic, +-5 mV on each gate): M1 and
+       M2 1.46 C/mV at TSEL=0, M5 1.06, M6 0.56, M3 0.41, M7 0.40, M4 and
+       the comparator's input under 0.01; with the kit's mismatch figures
+       this sums to 1.87 C (TSEL=0) and 1.64 C (TSEL=1).
    * - R6
      - Vds of M4 at ss_cold, 1.62 V, -20 C left under 4kT/q.
      - serious
-     - M1/M2 wide and short for a low Vsg; M4 2 x 5 um, so its Vgs drops VC
-       well below PG.
-     - ``headroom`` at ss_cold, both TSEL (first cut with M4 10 x 1 um gave
-       -53 mV; now met, see ``doc/failures.rst``).
+     - M1/M2 60 x 1 um for a low Vsg, which leaves M4 its Vds under the
+       strong 20 x 1 um cascode that R7 needs.
+     - ``headroom`` at ss_cold, both TSEL, on the whole front end and on the
+       extracted core alone (``signoff/ctscore.toml``); see
+       ``doc/failures.rst`` for the sizings tried.
    * - R7
      - M6's Vds is tightest at the hot trip.
      - minor
-     - Sized together with R6.
-     - ``headroom`` deck run at other corners and temperatures outside CI
-       (``signoff sim ... headroom --corner C``); figures in the README.
+     - Sized together with R6 (D1 below).
+     - ``headroom_trip`` rows: the least Vds - 4kT/q over M1 to M6 at the
+       SAMPLE instant 1 C below each rising trip, every corner and both
+       supply ends, in CI.
    * - R8
      - Reset power: both branches run during RESET beside the pull-up.
      - minor
@@ -90,7 +98,10 @@ First round
      - Smallest hold node (an 11 fF MIM and a narrow comparator gate); droop
        bounded by stacked minimum switches.
      - trip_fall rows (the falling search starts from VH = 0, the rising one
-       from VH = vdd/2). Not yet: the preset-VH transient (``r10_kick``).
+       from VH = vdd/2). ``make r10-kick`` (tt and fs_cold, both TSEL, core
+       extracted): with VH preset 0.6 V away at trip - 1 C and trip + 1 C the
+       decision never changed, but VH at the first load moved by up to
+       28 mV, against the plan's 2 mV. Open (``r10_history``).
    * - R11
      - CLK stopped: OVT freezes, or RESET stays on in cycle 0.
      - serious
@@ -98,13 +109,18 @@ First round
        SAMPLE are 0. The stacked long reset switch bounds the stuck-reset
        current.
      - ``seq`` bench checks every output cleared under rst_n with the clock
-       running. Not yet: the stopped-clock whole runs (``r11_stopped_clock``).
+       running. ``make stopped-clock`` (whole circuit, core extracted, CLK
+       stopped high and low for 16 cycles): 1.09 uA at tt and 1.37 uA at
+       ff_hot in cycle 0, 0.18 uA and 66 nA in cycle 7; OVT and VALID hold,
+       and every load after the restart is correct. The README states the
+       currents.
    * - R12
      - TSEL changed mid-period acts on the core at once.
      - minor
      - TSEL registered at the edge that starts cycle 0.
-     - ``seq`` bench toggles TSEL in each of the 8 cycles. Not yet: the whole
-       deck with a TSEL step (``r12_tsel_step``).
+     - ``seq`` bench toggles TSEL in each of the 8 cycles. ``make tsel-step``
+       (whole circuit at 90 C, tt, core extracted, TSEL stepped in cycle 3):
+       the new OVT comes 13.25 cycles after the step, both ways.
    * - R13
      - Recovery from the worst phase takes just over two periods if OVT
        loads on the rising edge ending cycle 0.
@@ -115,8 +131,10 @@ First round
      - held_ratio alone cannot tell a dead core.
      - minor
      - startup also prints ovt_max_frac.
-     - startup and startup_ovt rows. Not yet: the planted limiter-gate slip
-       (``fault_circuit``).
+     - startup and startup_ovt rows. The planted fault
+       ``tests/faults/limiter_gate_vdd.patch`` (limiter gate on VDD, drawn and
+       in the schematic) fails startup_ovt at every corner while held_ratio
+       still reads 1.0.
    * - R15
      - CPU time of many searches at five corners.
      - minor
@@ -172,3 +190,58 @@ Four cases were found by reading the plan and the specification again.
        cycles after a change.
      - ``seq`` bench: the first load carrying the new TSEL comes at most 16.5
        cycles after a change in any of the 8 cycles.
+
+Review of the first cut
+-----------------------
+
+The first cut was simulated at the corners with added capacitance, with the
+comparator's thresholds against the sampled VB, with the headroom read near
+the trip, with leakage at 125 C, and with the clock stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - M6 leaves saturation before the fold: 1 C below the rising trip at
+       sf_hot, 1.62 V, its Vds was 11 mV (TSEL=0) and 59 mV (TSEL=1) under
+       4kT/q.
+     - serious
+     - M4 20 x 1 um (a small Vgs at the hot trip), M1/M2 60 x 1 um (M4's own
+       Vds at ss_cold), M3 22 x 1 um (the trips re-centred); aim 4kT/q +
+       50 mV at trip - 1 C.
+     - ``headroom_trip`` rows at every corner and both supply ends, on the
+       extracted core; figures in the README.
+   * - D2
+     - CLK stopped in cycle 0, outside the clock contract, leaves RESET on.
+     - minor
+     - The contract stands; the README states the currents.
+     - ``make stopped-clock`` (R11).
+   * - D3
+     - At fs_cold the on-state VB 0.5 C below the trip clears the
+       comparator's rising threshold by only 18 mV, so comparator mismatch
+       could widen the falling trip.
+     - minor
+     - None needed: over 30 mismatch samples at fs_cold the falling trip
+       stays within 0.37 C (TSEL=0) and 0.06 C (TSEL=1) of the rising one.
+       The 50 mV aim is missed at TSEL=0 (0.4 to 35.6 mV over the corners);
+       moving the threshold down costs the collapsed side at 125 C (see
+       ``doc/failures.rst``). Open (``d3_comparator_margin``).
+     - ``make d3-fall-mc`` (falling trip over 30 samples at fs_cold, both
+       TSEL; the margin at every corner and both supply ends).
+   * - D4
+     - On a machine whose python3 is the distribution's own, ``pip
+       install`` stops with "externally-managed-environment" before any
+       test.
+     - serious
+     - ``.ci/run`` installs pytest and NumPy into a virtual environment
+       under ``build/`` (installing python3-venv if it is missing) and puts
+       it first on PATH.
+     - The venv steps of ``.ci/run`` were run once with ``/usr/bin/python3``
+       (the distribution's 3.13) first on PATH and an empty HOME: its own
+       pip refused the install, the venv got pytest and NumPy.

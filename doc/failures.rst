@@ -77,7 +77,7 @@ Comparator threshold close to the on-state VB
   corners (``make d3-fall-mc``), against 50 mV in the review. Attempt 1, on a
   copy on 2026-12-25 (with M4 also at 10 x 0.5 um): the input devices
   tripled (three 0.42 x 1 um fingers each) moved both thresholds down by 60
-  to 65 mV and the margin rose by only 8 to 34 mV, and the VB left after the
+  to 65 mV and the margin rose by only 6 to 34 mV, and the VB left after the
   collapse at 125 C then lay above the falling threshold at ss and fs (-6 and
   -9 mV at 1.98 V), so OVT could read cold at 125 C. Cause: the window between
   the on-state VB at the TSEL=0 fold and the collapsed VB at 125 C is narrower
