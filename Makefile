@@ -58,6 +58,8 @@ blocks:
 # datasheet plot: whole circuit at tt from power-up, 40 C and 125 C
 WHOLE_RUNS := build/signoff/spelter_trip.sim.whole/spec/whole
 plots: build
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 	$(PYTHON) tools/plot_whole.py $(WHOLE_RUNS)/tt_temp_40_tsel_0 \
 	  $(WHOLE_RUNS)/tt_temp_125_tsel_1 -o doc/whole_tt.png
