@@ -79,7 +79,9 @@ First round
      - Sized together with R6 (D1 below).
      - ``headroom_trip`` rows: the least Vds - 4kT/q over M1 to M6 at the
        SAMPLE instant 1 C below each rising trip, every corner and both
-       supply ends, in CI.
+       supply ends, in CI. In the CI run of commit 12ef147 (core extracted)
+       the least is 54.95 mV (TSEL=1, sf_hot, 1.98 V) and 67.27 mV at
+       TSEL=0, above the 50 mV aim; the README has the table.
    * - R8
      - Reset power: both branches run during RESET beside the pull-up.
      - minor
