@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed by reading before any circuit was drawn, and the plan was
-then changed. Each finding below gives the failing case, its severity, the fix
-and the test or run that covers it. "Not yet" names the step that brings it and
+The first two rounds of findings come from a reading of the plan before any
+circuit was drawn; the plan was then changed. Each finding below gives the
+failing case, its severity, the fix and the test or run made for it. "Not yet" names the step that brings it and
 stands in ``signoff/pending`` under the key given.
 
 First round
