@@ -24,8 +24,8 @@ import tripsearch as ts  # noqa: E402
 
 CYCLE = ts.CLOCK_PERIOD
 WINDOW = trip.WINDOW
-# read just before sample opens, as the headroom bench does
-BEFORE_EDGE = 0.2e-6
+# read just before a sample edge, as the headroom bench does
+BEFORE_EDGE = trip.BEFORE_SAMPLE_EDGE
 KICK_WINDOW = 5e-6
 COLLAPSE_STEPS = (0.5, 1.0, 2.0)
 OFFSET_MV = 5.0

@@ -24,6 +24,8 @@ WINDOW = {0: (60.0, 90.0), 1: (85.0, 115.0)}
 MC_CENTRE = {0: 77.0, 1: 100.0}
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
+# the core's levels are read this long before SAMPLE's closing edge
+BEFORE_SAMPLE_EDGE = 0.2e-6
 # core nodes that set the drain-source voltages of m1 to m6
 CORE_NODES = ("vb", "pg", "va", "vc", "vd", "vs")
 
@@ -192,12 +194,13 @@ class Bench:
         text, instants = self.deck_front(temp, vdd, tsel, start, loads)
         folder = self.run(text, temp)
         times, cmp = ts.read_trace(folder / "trace.txt")
-        if self.lenient:
-            try:
-                ts.decisions(times, cmp, instants, vdd)
-            except ts.TraceError as error:
-                print(f"# {folder.name}: {error}; read against vdd/2", file=sys.stderr)
-        return instants, ts.decisions(times, cmp, instants, vdd, at_half=self.lenient)
+        try:
+            return instants, ts.decisions(times, cmp, instants, vdd)
+        except ts.TraceError as error:
+            if not self.lenient:
+                raise
+            print(f"# {folder.name}: {error}; read against vdd/2", file=sys.stderr)
+        return instants, ts.decisions(times, cmp, instants, vdd, at_half=True)
 
     def headroom(self, vdd, tsel, temp, loads=4):
         """Drain-source voltages of m1 to m6 at the last SAMPLE instant of a cold
@@ -209,8 +212,8 @@ class Bench:
         if ts.settled(ts.decisions(times, cmp, instants, vdd)):
             raise ts.TraceError(f"{folder}: reads hot at {temp} C, below the trip")
         times, levels = ts.read_trace(folder / "nodes.txt", columns=len(CORE_NODES))
-        # sample opens at the end of cycle 7; read just before the edge
-        instant = (8 + 8 * (loads - 1)) * CYCLE - 0.2e-6
+        # the last period's SAMPLE ends with it; read just before that edge
+        instant = self.cycles * loads * CYCLE - BEFORE_SAMPLE_EDGE
         at = {name: float(np.interp(instant, times, level))
               for name, level in zip(CORE_NODES, levels)}
         return drain_voltages(at, vdd, tsel)
