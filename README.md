@@ -193,8 +193,9 @@ tt_temp_125_tsel_1), plotted by `tools/plot_whole.py`:
 interdigitated with dummies, M5 and the twelve M6 units in one common-centroid row
 with dummies at both ends, M3, M4 and M7, the reset switch and limiter, the TSEL switch
 and the 5 x 5 um MIM Cc, with substrate taps, an n-well ring and straight wires drawn
-by the script. Every port is labelled on metal. The cell is 70.3 x 53.0 um
-(3737 um2 by signoff's count). The picture is made by `make layout-png`
+by the script. Every port is labelled on metal. Its bounding box is 70.405 x
+53.085 um (read from the gds of commit 12ef147 with the klayout module), 3737.4 um2 as
+signoff's ctscore run reports. The picture is made by `make layout-png`
 (`tools/plot_layout.py`, the klayout module of `$PYTHON_EXE`):
 
 ![ctscore layout](doc/ctscore_layout.png)
