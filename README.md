@@ -296,7 +296,10 @@ lists as extracted:
 A whole-circuit transient with the synthesised sequencer takes 45 to 120 s of CPU,
 because the kit's flip-flops need reltol = 1e-5 in ngspice (see `doc/failures.rst`).
 The CI run of commit 12ef147 (`.ci/run` on a clean clone, empty HOME) took 517 s of
-wall time (8.6 min) and 56 CPU-minutes (user 3258 s, system 76 s).
+wall time (8.6 min) and 56 CPU-minutes (user 3258 s, system 76 s). After a change to
+the trip bench's code that keeps its figures, the CI run of commit 1fd0cdb gave every
+figure of the results table unchanged in 539 s of wall time and 57 CPU-minutes (user
+3367 s, system 77 s).
 
 ## Benches
 
