@@ -38,6 +38,11 @@ tests: deps build
 
 test: tests
 
+# sequencer through the stock openroad flow, routed and timed in build/flow
+.PHONY: flow
+flow:
+	sh benches/flow.sh
+
 ci: build tests
 	$(SIGNOFF) run $(CONFIG)
 
@@ -63,6 +68,27 @@ plots: build
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 	$(PYTHON) tools/plot_whole.py $(WHOLE_RUNS)/tt_temp_40_tsel_0 \
 	  $(WHOLE_RUNS)/tt_temp_125_tsel_1 -o doc/whole_tt.png
+
+# outside CI: datasheet pictures. Trips by corner from the last signoff run's
+# report; supply current against temperature at tt, 16 whole-circuit transients
+# (about 15 CPU-minutes); the whole-circuit traces from two of those runs
+.PHONY: datasheet
+DATASHEET_JOBS ?= 2
+DATASHEET_OUT := build/datasheet
+DATASHEET_REPORT ?= build/signoff/spelter_trip/report.json
+DATASHEET_RUNS := $(DATASHEET_OUT)/current_tsel_0/spec/current $(DATASHEET_OUT)/current_tsel_1/spec/current
+datasheet: layout-png
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plot_trips.py $(DATASHEET_REPORT) -o doc/trips.png
+	$(SIGNOFF) sim -j $(DATASHEET_JOBS) benches/datasheet.toml current --corner tt \
+	  --at temp=20,40,60,72,75,78,90,125 --at tsel=0 --out $(DATASHEET_OUT)/current_tsel_0
+	$(SIGNOFF) sim -j $(DATASHEET_JOBS) benches/datasheet.toml current --corner tt \
+	  --at temp=20,60,85,95,98,101,110,125 --at tsel=1 --out $(DATASHEET_OUT)/current_tsel_1
+	$(PYTHON) tools/plot_current.py $(DATASHEET_RUNS) --report $(DATASHEET_REPORT) \
+	  -o doc/current_tt.png
+	$(PYTHON) tools/plot_whole.py $(word 1,$(DATASHEET_RUNS))/tt_temp_40.0_tsel_0.0 \
+	  $(word 2,$(DATASHEET_RUNS))/tt_temp_125.0_tsel_1.0 -o doc/whole_tt.png
 
 # outside CI: whole circuit with clk stopped two periods in cycle 0 or 7, high or low
 stopped-clock:

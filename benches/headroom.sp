@@ -8,8 +8,8 @@ vrst rst 0 0
 vsam sam 0 0
 vt0 t0 0 0
 vt1 t1 0 {vs}
-xf0 vdd 0 rst sam t0 cmp0 vb0 vh0 spelter_front
-xf1 vdd 0 rst sam t1 cmp1 vb1 vh1 spelter_front
+xf0 vdd 0 rst sam 0 t0 cmp0 vb0 vh0 spelter_front
+xf1 vdd 0 rst sam 0 t1 cmp1 vb1 vh1 spelter_front
 xl0 cmp0 0 0 vdd vdd l0 sky130_fd_sc_hd__inv_1
 xl1 cmp1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
 

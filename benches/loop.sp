@@ -12,7 +12,7 @@ rsp spsrc sample 10k
 vsb sbsrc 0 {vdd}
 rsb sbsrc sampleb 10k
 xcore vdd 0 resetb tsel vb vg ctscore
-xsh vdd 0 vb sample sampleb vh sh
+xsh vdd 0 vb sample sampleb 0 vdd vh sh
 xcmp vdd 0 vh cmp schmitt
 xload cmp 0 0 vdd vdd cmpload sky130_fd_sc_hd__inv_1
 

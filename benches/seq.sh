@@ -7,13 +7,15 @@ cells=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 case "$mode" in
   rtl)
-    iverilog -g2012 -o build/seq/tb_rtl.vvp tb/seq_tb.sv rtl/seq.sv || {
+    iverilog -g2012 -s seq_tb -o build/seq/tb_rtl.vvp tb/seq_tb.sv rtl/seq.sv \
+      model/spelter_trip.sv || {
       echo "seq: rtl compilation failed" >&2; exit 1; }
     ;;
   gate)
     sh syn/seq.sh >/dev/null || { echo "seq: synthesis failed" >&2; exit 1; }
-    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/tb_gate.vvp \
-      tb/seq_tb.sv build/seq/seq.v "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" || {
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_tb -o build/seq/tb_gate.vvp \
+      tb/seq_tb.sv model/spelter_trip.sv build/seq/seq.v "$cells/primitives.v" \
+      "$cells/sky130_fd_sc_hd.v" || {
       echo "seq: gate-level compilation failed" >&2; exit 1; }
     ;;
   *)

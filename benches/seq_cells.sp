@@ -16,7 +16,7 @@ xtsel tselb vss vss vdrv vdrv tsel sky130_fd_sc_hd__inv_1
 vcmpb cmpb 0 pwl(0 {vdd} 300u {vdd} 300.01u 0)
 xcmp cmpb vss vss vdrv vdrv cmp sky130_fd_sc_hd__inv_1
 
-xdut clk rst_n tsel cmp reset sample tsel_q ovt valid vdd vss seq
+xdut clk rst_n tsel cmp reset sample clear tsel_q ovt valid vdd vss seq
 
 * next stage: one buffer input per output
 xl1 reset vss vss vdrv vdrv resetb sky130_fd_sc_hd__inv_1

@@ -13,7 +13,8 @@ vclk clk 0 pwl(0 0 5u 0 5.01u {vdd} 35.52u {vdd} 35.53u 0 163.14u 0 163.15u {vdd
 xi1 clk vss vss vdd vdd sampleb sky130_fd_sc_hd__inv_1
 xi2 sampleb vss vss vdd vdd sample sky130_fd_sc_hd__inv_1
 vsh vdd vddsh 0
-xdut vddsh vss vin sample sampleb vh sh
+* clear held off: the droop is the hold's own
+xdut vddsh vss vin sample sampleb vss vdd vh sh
 * next stage: the comparator input loads the hold node
 xcmp vdd vss vh cmp schmitt
 iac 0 vh dc 0 ac 1

@@ -109,7 +109,9 @@ class Bench:
             self.preamble("front end", temp, vdd, tsel, "tsel_q")
             + self.pulse("reset", "reset", vdd, reset_at, CYCLE, self.period)
             + self.pulse("sample", "sample", vdd, sample_at, CYCLE, self.period)
-            + "xf vdd 0 reset sample tsel_q cmp vb vh spelter_front\n"
+            + self.pulse("clear", "clear", vdd, (reset_at + CYCLE) % self.period,
+                         (cycles - 2) * CYCLE, self.period)
+            + "xf vdd 0 reset sample clear tsel_q cmp vb vh spelter_front\n"
             "* the sequencer's input stands as the comparator's load\n"
             "xload cmp 0 0 vdd vdd cmpload sky130_fd_sc_hd__inv_1\n"
             + ic

@@ -166,6 +166,26 @@ Hold switch length
   junction at 125 C. A dummy compensation device and a compensating diode
   were tried and dropped (overcompensation, leakage).
 
+Clear switch leaking the held voltage away
+  The first clear of the hold node (two 0.42 x 1 um NMOS in series to VSS)
+  let VH fall by 40 mV at 0.5 V over the bench's 45 us hold at ff_hot
+  (``benches/sh_droop.sp``), against 7 mV without it; 4 um devices still
+  lost 27 mV. Cause: the off channel with its source at VSS. Fix: one
+  0.42 x 1 um device whose far side is CLEARB, at VDD while the node holds,
+  so its gate sits below both of its terminals and the little it leaks
+  raises a low (hot) VH only; the PMOS switch's hold-side diffusion was
+  redrawn 1.5 times larger to balance the junctions. VH at 0.5 V now falls
+  10 to 12 mV over the 45 us at ff_hot and sf_hot.
+
+Clear and sample overlapping
+  With the clear in place, VB dropped by 169 mV as SAMPLE opened at tt
+  (``make r10-kick``), where sharing with an empty hold node explains about
+  25 mV. Cause: CLEAR ends on the same clock edge as SAMPLE begins, and for
+  the length of the edges both switches conducted, draining VB to VSS. Fix:
+  SAMPLE reaches the switch through an AND gate with CLEARB, so it opens
+  only once the clear is off and its far side back at VDD. The drop is now
+  35 to 41 mV, the same each period.
+
 Sequencer
 ---------
 

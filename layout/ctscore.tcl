@@ -4,12 +4,12 @@
 set size {
     M1   60    1     4
     M2   60    1     4
-    M3   22    1     2
-    M4   20    1     2
-    M5   25    1     2
-    M6   25    1     2
-    MS   4     0.15  1
-    M7   0.5   20    1
+    M3   42    1     4
+    M4   40    1     4
+    M5   50    1     2
+    M6   50    1     2
+    MS   8     0.15  1
+    M7   0.5   10    1
     MR1  0.42  16    1
     MR2  0.42  1     1
     MR3  0.42  1     1
@@ -19,6 +19,9 @@ foreach {d w l nf} $size {
     set W($d) [expr {double($w) / $nf}]
     set L($d) $l
     set NF($d) $nf
+}
+foreach d {MS M7 MR1 MR2 MR3 CC} {
+    if {$NF($d) != 1} { error "$d is drawn as one finger" }
 }
 
 snap internal
@@ -94,27 +97,27 @@ proc col {l} { expr {$l / 2.0 + 0.145} }
 proc pady {type w} { expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)} }
 proc padw {l} { expr {max($l - 0.16, 0.17) / 2.0 + 0.06} }
 
-# tap ring, outer edge x1 y1 x2 y2, 0.5 um wide, m1 on top
-proc ring {x1 y1 x2 y2 diff cont} {
-    set t 0.5
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $t}] h] [list $x1 [expr {$y2 - $t}] $x2 $y2 h] \
-        [list $x1 $y1 [expr {$x1 + $t}] $y2 v] [list [expr {$x2 - $t}] $y1 $x2 $y2 v]]
-    foreach s $sides {
-        lassign $s a b c d o
-        r $diff $a $b $c $d
-        r li $a $b $c $d
-        r m1 $a $b $c $d
-        if {$o eq "h"} {
-            set a [expr {$a + 0.7}]; set c [expr {$c - 0.7}]
-        } else {
-            set b [expr {$b + 0.7}]; set d [expr {$d - 0.7}]
-        }
-        set a [expr {$a + 0.165}]; set b [expr {$b + 0.165}]
-        set c [expr {$c - 0.165}]; set d [expr {$d - 0.165}]
-        r $cont $a $b $c $d
-        r mcon $a $b $c $d
+# tap strip of diffusion, li and m1 along o (h or v); contacts clear of its ends
+proc strip {x1 y1 x2 y2 o diff cont} {
+    r $diff $x1 $y1 $x2 $y2
+    r li $x1 $y1 $x2 $y2
+    r m1 $x1 $y1 $x2 $y2
+    if {$o eq "h"} {
+        set x1 [expr {$x1 + 0.7}]; set x2 [expr {$x2 - 0.7}]
+    } else {
+        set y1 [expr {$y1 + 0.7}]; set y2 [expr {$y2 - 0.7}]
     }
+    set x1 [expr {$x1 + 0.165}]; set y1 [expr {$y1 + 0.165}]
+    set x2 [expr {$x2 - 0.165}]; set y2 [expr {$y2 - 0.165}]
+    r $cont $x1 $y1 $x2 $y2
+    r mcon $x1 $y1 $x2 $y2
+}
+# tap ring, outer edge x1 y1 x2 y2, 0.5 um wide
+proc ring {x1 y1 x2 y2 diff cont} {
+    strip $x1 $y1 $x2 [expr {$y1 + 0.5}] h $diff $cont
+    strip $x1 [expr {$y2 - 0.5}] $x2 $y2 h $diff $cont
+    strip $x1 $y1 [expr {$x1 + 0.5}] $y2 v $diff $cont
+    strip [expr {$x2 - 0.5}] $y1 $x2 $y2 v $diff $cont
 }
 
 # row a: m5 and the twelve m6 units, common centroid
@@ -184,8 +187,18 @@ foreach n {VC VD VS} {
     wire m2 0.5 [expr {-$ca - 0.2}] $ya($n) [expr {$xan + $ca + 0.2}] $ya($n)
 }
 
+# row c columns, which row b's risers meet: reset chain, then the mirror
+set cr1 [col $L(MR1)]
+set cr2 [col $L(MR2)]
+set cr3 [col $L(MR3)]
+set xr1 [expr {2.5 + $L(MR1) / 2.0 + 0.29}]
+set xr2 [expr {$xr1 + $cr1 + 1.0 + $cr2}]
+set xr3 [expr {$xr2 + $cr2 + 1.0 + $cr3}]
+set pc [expr {$L(M1) + 1.6}]
+set xc0 [expr {$xr3 + $L(MR3) / 2.0 + 0.29 + 1.0 + $L(M1) / 2.0 + 0.29}]
+
 # row b: ms, m7, m4, m3 and cc
-set hb [expr {max($W(M3), $W(M4)) / 2.0 + 0.66}]
+set hb [expr {max($W(M3), $W(M4), $W(MS)) / 2.0 + 0.66}]
 set yb [expr {$vat + 2.0 + $hb}]
 set gap 2.0
 # ms: left column vs, right column vd
@@ -217,8 +230,9 @@ set xm7s [expr {$x7 + $c7}]
 v12 $xm7s $yb
 wire m3 0.3 $xm7s $yb $xm7s $ya(VSS)
 v2 $xm7s $ya(VSS)
-# m4: sources vc, drains pg
-set x4 [expr {$xm7s + $gap + [col $L(M4)]}]
+# m4: sources vc, drains pg; first drain under the first mirror gate
+set c4 [col $L(M4)]
+set x4 [expr {max($xm7s + $gap + $c4, $xc0 + $pc - $c4)}]
 lassign [fingers M4 nfet $W(M4) $L(M4) $NF(M4) $x4 $yb] s4 d4 yg4 x4n
 set yvc [expr {$yb - $W(M4) / 4.0}]
 set ypg [expr {$yb + $W(M4) / 4.0}]
@@ -259,6 +273,7 @@ v1 $x7 $yp7
 wire m2 0.3 $x7 $yp7 $x7 $yg
 # cc: top plate on m4, up to the vg channel
 set xcc [expr {$x3n + 2.5 + 3.43}]
+if {$xcc + 3.43 > $xan} { error "row b wider than row a" }
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CC w $W(CC) l $L(CC)
 select cell CC
@@ -283,6 +298,9 @@ set pxr [expr {$xan + $la / 2.0 + 0.29 + 1.2 + 0.5}]
 set pyb [expr {-([pady nfet $wa] + 0.165) - 1.2 - 0.5}]
 set pyt [expr {$yg + 0.5 + 0.5}]
 ring $pxl $pyb $pxr $pyt psd psc
+# taps between rows a and b too: row a's upper half is over 15 um from the ring (lu.2)
+set yta [expr {$vat + 0.75}]
+strip $pxl $yta $pxr [expr {$yta + 0.5}] h psd psc
 wire m2 0.5 $pxl $ya(VSS) $pxr $ya(VSS)
 v1 [expr {$pxl + 0.25}] $ya(VSS)
 v1 [expr {$pxr - 0.25}] $ya(VSS)
@@ -301,12 +319,6 @@ set nyb [expr {$pyt + 2.0}]
 set yc [expr {$nyb + 0.5 + 1.0 + $wc / 2.0 + 0.705}]
 set yvdd [expr {$yc + 0.3 * $wc}]
 # reset chain, left: mr1 vdd|nr, mr2 nr|ns, mr3 ns|vb
-set cr1 [col $L(MR1)]
-set cr2 [col $L(MR2)]
-set cr3 [col $L(MR3)]
-set xr1 [expr {2.5 + $L(MR1) / 2.0 + 0.29}]
-set xr2 [expr {$xr1 + $cr1 + 1.0 + $cr2}]
-set xr3 [expr {$xr2 + $cr2 + 1.0 + $cr3}]
 fet MR1 pfet $W(MR1) $L(MR1) $xr1 $yc
 fet MR2 pfet $W(MR2) $L(MR2) $xr2 $yc
 fet MR3 pfet $W(MR3) $L(MR3) $xr3 $yc
@@ -321,8 +333,6 @@ v12 $xr1 $yr1g
 wire m3 0.3 $xr1 $yr1g $xr1 [expr {$pyt - 0.25}]
 v12 $xr1 [expr {$pyt - 0.25}]
 # mirror: dummy, then m1 m2 m2 m1 per pair of fingers, dummy
-set pc [expr {$lc + 1.6}]
-set xc0 [expr {$xr3 + $L(MR3) / 2.0 + 0.29 + 1.0 + $lc / 2.0 + 0.29}]
 if {$xpg < $xc0 + $pc - [padw $lc]} { error "pg riser left of the pg bus" }
 set pair {}
 for {set i 0} {$i < $NF(M1) / 2} {incr i} { lappend pair M1 M2 M2 M1 }

@@ -5,6 +5,7 @@ module seq (
   input  logic cmp,
   output logic reset,
   output logic sample,
+  output logic clear,
   output logic tsel_q,
   output logic ovt,
   output logic valid
@@ -53,6 +54,12 @@ module seq (
       else if (armed)  state <= 3'b001;
       else             state <= state + 3'd1;
     end
+
+  // held-voltage clear, cycles 1 to 6, after the ovt load and before the next
+  // sample, so that the charge the hold capacitor shares with vb never depends
+  // on the last decision. Decoded from two flip-flops: only the 3 to 4 step
+  // can glitch, and then low, which merely lets go of the clear for a moment
+  assign clear = state[2] | state[1];
 
   // temperature select, held for a whole period, so OVT may reflect the
   // old TSEL for up to 16.5 clock cycles after a change

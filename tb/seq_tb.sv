@@ -6,22 +6,37 @@ module seq_tb;
   localparam realtime HALF = PERIOD / 2.0;
   localparam realtime SETTLE = 5.0;
   localparam realtime TOLERANCE = 2.0;
+  // the model's sampled trip against its own static estimate, and the ramp
+  localparam real TRIP_MARGIN = 1.0;
+  localparam real RAMP_PER_CYCLE = 0.0625;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic tsel = 1'b0;
-  logic cmp = 1'b0;
-  wire  reset, sample, tsel_q, ovt, valid;
+  wire  cmp;
+  real  temp_c = 27.0;
+  real  vdd = 1.8;
+  real  trip_c;
+  wire  reset, sample, clear, tsel_q, ovt, valid;
 
   integer failures = 0;
   integer periods_checked = 0;
   integer unknown_outputs = 0;
-  integer seed = 7;
+  integer ovt_checked = 0;
+  integer ovt_rises = 0;
+  integer ovt_falls = 0;
   bit     verbose = 1'b0;
 
   seq dut (
     .clk(clk), .rst_n(rst_n), .tsel(tsel), .cmp(cmp),
-    .reset(reset), .sample(sample), .tsel_q(tsel_q), .ovt(ovt), .valid(valid)
+    .reset(reset), .sample(sample), .clear(clear), .tsel_q(tsel_q), .ovt(ovt),
+    .valid(valid)
+  );
+
+  // the front end's real-number model closes the loop through cmp
+  spelter_front_model front (
+    .reset(reset), .sample(sample), .clear(clear), .tsel_q(tsel_q),
+    .temp_c(temp_c), .vdd(vdd), .cmp(cmp), .vb(), .vh(), .idd(), .trip_c(trip_c)
   );
 
   always #(HALF) clk = ~clk;
@@ -56,15 +71,15 @@ module seq_tb;
 
   // reduction xor, because $isunknown on a concatenation misreads in iverilog 13
   task automatic count_unknown();
-    if ((^{reset, sample, tsel_q, ovt, valid}) === 1'bx)
+    if ((^{reset, sample, clear, tsel_q, ovt, valid}) === 1'bx)
       unknown_outputs = unknown_outputs + 1;
   endtask
 
   task automatic check_cleared(input string where);
     count_unknown();
-    if ({reset, sample, tsel_q, ovt, valid} !== 5'b00000)
+    if ({reset, sample, clear, tsel_q, ovt, valid} !== 6'b000000)
       fail($sformatf("%s: outputs %b, expected all 0", where,
-                     {reset, sample, tsel_q, ovt, valid}));
+                     {reset, sample, clear, tsel_q, ovt, valid}));
   endtask
 
   // cycle bookkeeping
@@ -92,6 +107,7 @@ module seq_tb;
     count_unknown();
     if (!started) begin
       if (sample !== 1'b0) fail("sample before the first reset");
+      if (clear !== 1'b0) fail("clear before the first reset");
       if (ovt !== 1'b0 || valid !== 1'b0) fail("ovt or valid before the first reset");
       if (reset === 1'b1) begin
         started = 1'b1;
@@ -110,6 +126,8 @@ module seq_tb;
       end
       if (reset !== (cycle == 0)) fail($sformatf("reset %b in cycle %0d", reset, cycle));
       if (sample !== (cycle == 7)) fail($sformatf("sample %b in cycle %0d", sample, cycle));
+      if (clear !== (cycle >= 1 && cycle <= 6))
+        fail($sformatf("clear %b in cycle %0d", clear, cycle));
       if (tsel_q !== tsel_period)
         fail($sformatf("tsel_q %b in cycle %0d, loaded %b", tsel_q, cycle, tsel_period));
       if (valid !== (loads >= 2)) fail($sformatf("valid %b after %0d loads", valid, loads));
@@ -120,6 +138,31 @@ module seq_tb;
       end
     end
   endtask
+
+  // temperature and trip as the sample closes, for the next load
+  real sampled_temp = 27.0;
+  real sampled_trip = 100.0;
+  always @(negedge sample) begin
+    sampled_temp = temp_c;
+    sampled_trip = trip_c;
+  end
+
+  task automatic check_against_trip();
+    if (sampled_temp < sampled_trip - TRIP_MARGIN) begin
+      ovt_checked = ovt_checked + 1;
+      if (ovt !== 1'b0)
+        fail($sformatf("ovt %b at %0.2f C, below the model's trip %0.2f C", ovt,
+                       sampled_temp, sampled_trip));
+    end else if (sampled_temp > sampled_trip + TRIP_MARGIN) begin
+      ovt_checked = ovt_checked + 1;
+      if (ovt !== 1'b1)
+        fail($sformatf("ovt %b at %0.2f C, above the model's trip %0.2f C", ovt,
+                       sampled_temp, sampled_trip));
+    end
+  endtask
+
+  always @(posedge ovt) if (valid === 1'b1) ovt_rises = ovt_rises + 1;
+  always @(negedge ovt) if (valid === 1'b1) ovt_falls = ovt_falls + 1;
 
   // comparator load, falling edge in cycle 0
   always @(negedge clk) begin
@@ -132,6 +175,7 @@ module seq_tb;
         expected_ovt = loaded;
         if (valid !== 1'b1) fail("valid low after a complete period");
         if (ovt !== loaded) fail($sformatf("ovt %b, cmp at the load %b", ovt, loaded));
+        if (!tsel_pending) check_against_trip();
         if (loads == 2 && ($realtime - SETTLE - first_reset_at - 8.5 * PERIOD > TOLERANCE ||
                            $realtime - SETTLE - first_reset_at - 8.5 * PERIOD < -TOLERANCE))
           fail("first valid load not 8.5 cycles after the first reset");
@@ -149,9 +193,9 @@ module seq_tb;
   end
 
   // outputs move only just after their clock edge
-  always @(reset or sample or tsel_q)
+  always @(reset or sample or clear or tsel_q)
     if (rst_n === 1'b1 && $realtime - last_rise > SETTLE)
-      fail("reset, sample or tsel_q moved away from a rising edge");
+      fail("reset, sample, clear or tsel_q moved away from a rising edge");
 
   always @(ovt or valid)
     if (rst_n === 1'b1 && $realtime - last_fall > SETTLE)
@@ -162,9 +206,11 @@ module seq_tb;
     if (ovt === 1'b1 && valid !== 1'b1) fail("ovt high while valid low");
   end
 
-  always @(reset or sample) begin
+  always @(reset or sample or clear) begin
     #0.1;
     if (reset === 1'b1 && sample === 1'b1) fail("reset and sample overlap");
+    if (clear === 1'b1 && (reset === 1'b1 || sample === 1'b1))
+      fail("clear overlaps reset or sample");
   end
 
   // tsel_q loads only at the edge that starts cycle 0
@@ -193,13 +239,6 @@ module seq_tb;
         ($realtime - sample_rose_at > PERIOD + TOLERANCE || $realtime - sample_rose_at < PERIOD - TOLERANCE))
       fail($sformatf("sample width %0.3f cycles", ($realtime - sample_rose_at) / PERIOD));
 
-  // comparator stimulus, away from the falling edge
-  always @(posedge clk) begin
-    #(PERIOD / 8.0 + PERIOD / 4.0 * ($unsigned($random(seed)) % 1000) / 1000.0);
-    if ($random(seed) % 2) cmp = ~cmp;
-    #(PERIOD / 2.0);
-    if ($random(seed) % 2) cmp = ~cmp;
-  end
 
   task automatic assert_reset(input string where);
     rst_n = 1'b0;
@@ -234,6 +273,14 @@ module seq_tb;
     tsel_pending = 1'b1;
   endtask
 
+  // temperature ramp, a step each clock cycle
+  task automatic ramp(input real target);
+    while ((target > temp_c + RAMP_PER_CYCLE / 2.0) || (target < temp_c - RAMP_PER_CYCLE / 2.0)) begin
+      @(posedge clk);
+      temp_c = target > temp_c ? temp_c + RAMP_PER_CYCLE : temp_c - RAMP_PER_CYCLE;
+    end
+  endtask
+
   initial begin
     if ($test$plusargs("verbose")) verbose = 1'b1;
     #100.0;
@@ -264,12 +311,30 @@ module seq_tb;
       repeat (3 * 8) @(posedge clk);
       if (tsel_pending) fail($sformatf("tsel change in cycle %0d never reached ovt", target));
     end
+    assert_reset("after the tsel changes");
+
+    // ramp across both trips, tsel changed between them both ways
+    temp_c = 60.0;
+    release_reset(PERIOD / 5.0, 1'b0);
+    ramp(90.0);
+    toggle_tsel();
+    ramp(115.0);
+    ramp(85.0);
+    toggle_tsel();
+    ramp(60.0);
+    repeat (3 * 8) @(posedge clk);
+    if (ovt_rises < 2 || ovt_falls < 2)
+      fail($sformatf("the ramp gave %0d rises and %0d falls of ovt, 2 of each expected",
+                     ovt_rises, ovt_falls));
     assert_reset("end of run");
     repeat (2) @(posedge clk);
     #(PERIOD / 2.0);
 
     if (verbose)
       $display("tsel_latency_max_cycles = %0.3f", tsel_latency_max / PERIOD);
+    $display("ovt_checked = %0d", ovt_checked);
+    $display("ovt_rises = %0d", ovt_rises);
+    $display("ovt_falls = %0d", ovt_falls);
     $display("failures = %0d", failures);
     $display("periods_checked = %0d", periods_checked);
     $display("unknown_outputs = %0d", unknown_outputs);

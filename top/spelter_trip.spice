@@ -2,17 +2,21 @@
 
 * core, sample-and-hold and comparator with their drivers; the short benches
 * run this without the sequencer
-.subckt spelter_front VDD VSS RESET SAMPLE TSEL_Q CMP VB VH
+.subckt spelter_front VDD VSS RESET SAMPLE CLEAR TSEL_Q CMP VB VH
 
 * drivers from the sequencer
 XIRST RESET VSS VSS VDD VDD RESETB sky130_fd_sc_hd__inv_1
 XBTS TSEL_Q VSS VSS VDD VDD TSELK sky130_fd_sc_hd__buf_1
-XBSA SAMPLE VSS VSS VDD VDD SAMPLEP sky130_fd_sc_hd__buf_1
+* sample opens only once the clear's far side is back at vdd: break before make,
+* or vb would discharge through both switches for the length of the edge
+XBSA SAMPLE CLEARB VSS VSS VDD VDD SAMPLEP sky130_fd_sc_hd__and2_1
 XISA SAMPLEP VSS VSS VDD VDD SAMPLEB sky130_fd_sc_hd__inv_1
+XBCL CLEAR VSS VSS VDD VDD CLEARP sky130_fd_sc_hd__buf_1
+XICL CLEARP VSS VSS VDD VDD CLEARB sky130_fd_sc_hd__inv_1
 
 * analog blocks; vg closes the loop at the top level
 XCORE VDD VSS RESETB TSELK VB VB ctscore
-XSH VDD VSS VB SAMPLEP SAMPLEB VH sh
+XSH VDD VSS VB SAMPLEP SAMPLEB CLEARP CLEARB VH sh
 XCMP VDD VSS VH CMP schmitt
 
 * wire estimates between blocks
@@ -20,6 +24,8 @@ CWRB RESETB VSS 2f
 CWTK TSELK VSS 2f
 CWSP SAMPLEP VSS 2f
 CWSB SAMPLEB VSS 2f
+CWCL CLEARP VSS 2f
+CWCB CLEARB VSS 2f
 CWVH VH VSS 1f
 CWCM CMP VSS 3f
 .ends spelter_front
@@ -28,8 +34,8 @@ CWCM CMP VSS 3f
 * clock buffer: a slow edge at the pin reaches the flip-flops' inner clock
 * inverters at different times, and the synchroniser then misses hold
 XBCK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_1
-XSEQ CLKB RST_N TSEL CMP RESET SAMPLE TSEL_Q OVTI VALIDI VDD VSS seq
-XFRONT VDD VSS RESET SAMPLE TSEL_Q CMP VB VH spelter_front
+XSEQ CLKB RST_N TSEL CMP RESET SAMPLE CLEAR TSEL_Q OVTI VALIDI VDD VSS seq
+XFRONT VDD VSS RESET SAMPLE CLEAR TSEL_Q CMP VB VH spelter_front
 
 CWCK CLKB VSS 5f
 

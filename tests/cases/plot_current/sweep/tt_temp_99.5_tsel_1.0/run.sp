@@ -1,0 +1,11 @@
+* run at tt, 1.8 V, 99.5 C
+.temp 99.5
+.param vdd=1.8
+.param tsel=1.0
+.include cells.spice
+.control
+echo "power_uw = $&power_uw"
+.endc
+.param vdd=1.8
+.param tsel=1.0
+.end
