@@ -26,6 +26,12 @@ main: build
 sim: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
+# real-number model alone, typical defaults: compiled in icarus, probed 3 C
+# either side of each of its own trips (no spice)
+.PHONY: model
+model:
+	$(PYTHON) benches/model.py --check --folder build/model
+
 # python packages the tests import
 deps:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
@@ -69,7 +75,7 @@ plots: build
 	$(PYTHON) tools/plot_whole.py $(WHOLE_RUNS)/tt_temp_40_tsel_0 \
 	  $(WHOLE_RUNS)/tt_temp_125_tsel_1 -o doc/whole_tt.png
 
-# outside CI: datasheet pictures. Trips by corner from the last signoff run's
+# datasheet pictures, run by CI after the sign-off. Trips by corner from the last signoff run's
 # report; supply current against temperature at tt, 16 whole-circuit transients
 # (about 15 CPU-minutes); the whole-circuit traces from two of those runs
 .PHONY: datasheet

@@ -36,12 +36,13 @@ First round
      - Small C_VB (Cc is a 5 x 5 um MIM, the gates give the rest) and a
        comparator threshold about 0.1 V under the on-state VB at the fold,
        so the collapse needs to travel only that far within cycles 1 to 7.
+       After the first cut missed the aim (1.35 C), the fold current was
+       doubled (M7 10 um long, M3 to M6 twice as wide; third round below).
      - ``trip`` at five corners measures the sampled trip, period term
-       included. ``make r2-collapse`` (fs_cold, TSEL=0, core extracted): VB
-       at the SAMPLE instant lies 36, 67 and 106 mV under the falling
-       threshold at trip + 0.5, + 1 and + 2 C, and the 16-cycle trip lies
-       1.35 C under the 8-cycle one, against 1 C. Open
-       (``r2_period_term``).
+       included. ``make r2-collapse`` (fs_cold, TSEL=0, core extracted,
+       commit 1c94a60): the 16-cycle trip lies 0.59 C under the 8-cycle one
+       (85.11 against 85.69 C), within the 1 C aim; 1.35 C on the first
+       cut.
    * - R3
      - The skewed sections move the NMOS threshold by +-27 mV, about +-11.6 C
        at 0.43 C/mV.
@@ -49,8 +50,9 @@ First round
      - fs_cold and sf_hot are signed-off corners; M7 is narrow (0.5 um), so its
        larger corner shift cancels part of that of M3 + M5.
      - ``trip`` at all five corners; ``make vth-step`` (outside CI) shifts the
-       NMOS vth0 by 0, +-15 and +-27 mV at tt: 0.339 C/mV at TSEL=0 and
-       0.391 C/mV at TSEL=1, recorded in the README.
+       NMOS vth0 by 0, +-15 and +-27 mV at tt (schematic, commit 1c94a60):
+       0.330 C/mV at TSEL=0 and 0.373 C/mV at TSEL=1, recorded in the
+       README.
    * - R4
      - The trip window budget added up to more than +-15 C.
      - serious
@@ -61,10 +63,11 @@ First round
      - serious
      - M1/M2 60 x 1 um (60 um2 each), not lvt; M5 25 um2.
      - ``trip_mc``, 30 samples on the extracted core (sigma rows).
-       ``make r5-sensitivity`` (tt, schematic, +-5 mV on each gate): M1 and
-       M2 1.46 C/mV at TSEL=0, M5 1.06, M6 0.56, M3 0.41, M7 0.40, M4 and
-       the comparator's input under 0.01; with the kit's mismatch figures
-       this sums to 1.87 C (TSEL=0) and 1.64 C (TSEL=1).
+       ``make r5-sensitivity`` (tt, schematic, +-5 mV on each gate, commit
+       1c94a60): M1 and M2 1.48 C/mV at TSEL=0, M5 1.11, M6 0.60, M3 0.42,
+       M7 0.41, M4 and the comparator's input under 0.01; with the kit's
+       mismatch figures this sums to 1.91 C (TSEL=0) and 1.71 C (TSEL=1),
+       M7 now giving 0.90 and 1.03 C of it (see T2).
    * - R6
      - Vds of M4 at ss_cold, 1.62 V, -20 C left under 4kT/q.
      - serious
@@ -97,13 +100,14 @@ First round
      - Charge sharing between the hold capacitor and VB depends on the last
        decision.
      - minor
-     - Smallest hold node (an 11 fF MIM and a narrow comparator gate); droop
-       bounded by stacked minimum switches.
+     - Smallest hold node (an 11 fF MIM and a narrow comparator gate). After
+       the first cut missed the aim (28 mV), VH is cleared to VSS in cycles
+       1 to 6, so every SAMPLE opens onto the same charge (third round).
      - trip_fall rows (the falling search starts from VH = 0, the rising one
        from VH = vdd/2). ``make r10-kick`` (tt and fs_cold, both TSEL, core
-       extracted): with VH preset 0.6 V away at trip - 1 C and trip + 1 C the
-       decision never changed, but VH at the first load moved by up to
-       28 mV, against the plan's 2 mV. Open (``r10_history``).
+       extracted, commit 1c94a60): with VH preset 0.6 V away at trip - 1 C
+       and trip + 1 C the decision never changed and VH at the first load
+       moved by at most 0.19 mV, within the plan's 2 mV.
    * - R11
      - CLK stopped: OVT freezes, or RESET stays on in cycle 0.
      - serious
@@ -112,10 +116,10 @@ First round
        current.
      - ``seq`` bench checks every output cleared under rst_n with the clock
        running. ``make stopped-clock`` (whole circuit, core extracted, CLK
-       stopped high and low for 16 cycles): 1.09 uA at tt and 1.37 uA at
-       ff_hot in cycle 0, 0.18 uA and 66 nA in cycle 7; OVT and VALID hold,
-       and every load after the restart is correct. The README states the
-       currents.
+       stopped high and low for 16 cycles, commit 1c94a60): 1.34 uA at tt
+       and 1.57 uA at ff_hot in cycle 0, 0.29 uA and 82 nA in cycle 7; OVT
+       and VALID hold, and every load after the restart is correct. The
+       datasheet states the currents.
    * - R12
      - TSEL changed mid-period acts on the core at once.
      - minor
@@ -229,13 +233,17 @@ the trip, with leakage at 125 C, and with the clock stopped.
        comparator's rising threshold by only 18 mV, so comparator mismatch
        could widen the falling trip.
      - minor
-     - None needed: over 30 mismatch samples at fs_cold the falling trip
-       stays within 0.37 C (TSEL=0) and 0.06 C (TSEL=1) of the rising one.
-       The 50 mV aim is missed at TSEL=0 (0.4 to 35.6 mV over the corners);
-       moving the threshold down costs the collapsed side at 125 C (see
-       ``doc/failures.rst``). Open (``d3_comparator_margin``).
+     - Three attempts (``doc/failures.rst``): a lower threshold (the
+       collapsed VB at 125 C then crossed it), the hold-node clear, and
+       twice the fold current. The margin at TSEL=0 is now 30.8 to 70.2 mV
+       over the corners and both supply ends (0.4 to 35.6 mV on the first
+       cut), worst at fs_cold, 1.98 V, where the threshold follows the
+       supply. The 50 mV aim is still missed. Open
+       (``d3_comparator_margin``).
      - ``make d3-fall-mc`` (falling trip over 30 samples at fs_cold, both
-       TSEL; the margin at every corner and both supply ends).
+       TSEL; the margin at every corner and both supply ends). On commit
+       1c94a60 the falling trip of every sample lies within 0.055 C of its
+       rising trip at both TSEL (0.37 C on the first cut).
    * - D4
      - On a machine whose python3 is the distribution's own, ``pip
        install`` stops with "externally-managed-environment" before any
@@ -247,3 +255,69 @@ the trip, with leakage at 125 C, and with the clock stopped.
      - The venv steps of ``.ci/run`` were run once with ``/usr/bin/python3``
        (the distribution's 3.13) first on PATH and an empty HOME: its own
        pip refused the install, the venv got pytest and NumPy.
+
+Review of the hold-node clear and the doubled core current
+-----------------------------------------------------------
+
+Three changes followed the first cut: the sequencer's CLEAR output (cycles 1 to
+6) empties the hold node, SAMPLE reaches the hold switches through an AND gate
+with CLEARB, and M7 at 10 um with M3 to M6 twice as wide doubles the current at
+the fold. The changed design (commit 1c94a60) was simulated at the worst
+corners against the specification and the plan: the CLEAR decode in the
+synthesised netlist at its state steps, the interlock at ss_cold and ff_hot,
+the droop before the load at 125 C, the comparator starting from an empty hold
+node, start-up, headroom, power, the loop and the layout's DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Power at tt, 27 C, TSEL=1 rises from 0.88 to 1.35 uW and the mean
+       current to 0.75 uA, over the plan's 0.7 uA total; a clock stopped in
+       cycle 0 now draws 1.34 uA at tt.
+     - minor
+     - The 2 uW row stands; the plan's budget is exceeded and stated. The
+       stopped-clock currents were measured again.
+     - power row (``whole``); ``make stopped-clock``; the datasheet's
+       figures.
+   * - T2
+     - M7 at 0.5 x 10 um is 5 um2, under the plan's 10 um2 and 20 um rule
+       (R5); its threshold sigma is 2.2 mV and it adds 0.90 C (TSEL=0) and
+       1.03 C (TSEL=1) to the trip sigma.
+     - minor
+     - Kept: the total stays near 2 C, within the plan's 2.5 C and the 4 C
+       row. A longer, wider M7 at the same W/L would load VB with four times
+       the gate and undo part of the faster collapse.
+     - sigma rows (``trip_mc``, 30 samples, core extracted);
+       ``make r5-sensitivity``.
+   * - T3
+     - The drop of VB as SAMPLE opens was recorded as 35 to 41 mV; at
+       ss_cold the clear device's gate charge first pulls VH to -109 mV and
+       VB drops 47 mV. It is the same every period, and the trip moves by
+       one 0.47 C search step or less against a netlist without the clear
+       device.
+     - minor
+     - Figure corrected in ``doc/failures.rst``.
+     - ``make r10-kick``; the trip rows.
+   * - T4
+     - The hold cell's comment said the clear device leaks only toward a
+       low VH; at 125 C it adds 1 to 2 mV of downward droop between 0.2 and
+       0.6 V before the load.
+     - minor
+     - Comment and note corrected; the droop stays within the plan's 10 mV.
+     - ``benches/sh_droop.sp`` at ff_hot and sf_hot (``make crossings``).
+
+Checked and found to hold: CLEAR's decode dips by at most 13 mV at the
+cycle 3 step (ss_cold, ff_hot), and its 6 to 7 step is monotonic; when
+SAMPLEP reaches 10 % of the supply, CLEARP is under 12 mV and CLEARB over
+1.59 V; a cleared hold node decides correctly within 2 mV of the rising
+threshold at the load at every corner; VB loses 13 to 34 pA to the clear at
+125 C; start-up holds at ss_cold and fs_cold; headroom 74.3 mV at ss_cold
+and at least 55.85 mV 1 C below the trips; the loop's return-ratio peak is
+0.486 to 0.529 against 0.7; DRC and LVS pass on the redrawn core.

@@ -61,31 +61,42 @@ M6 out of saturation at the hot trip
 
 Period term above the 1 C of the review
   On the extracted core at fs_cold, TSEL=0, the rising trip found with a
-  16-cycle period lies 1.35 C below the 8-cycle trip (``make r2-collapse``,
-  2026-12-25), so the 8-cycle trip carries a period term of roughly 1.7 C
-  if the excess scales as the square of the collapse time. Cause: the
+  16-cycle period lay 1.35 C below the 8-cycle trip (``make r2-collapse``,
+  commit 12ef147), so the 8-cycle trip carried a period term of roughly
+  1.7 C if the excess scales as the square of the collapse time. Cause: the
   collapse after RESET is slow near the fold, and it moves VA as well as VB;
-  VA carries the gates of M5 and the twelve M6 units, about 2.8 pF, beside
-  the 0.3 to 0.5 pF on VB and VG. Attempt 1: M4 at 10 x 0.5 um (same W/L,
-  a quarter of the gate area) gave 0.88 C against 1.06 C on the schematic,
-  but M6's margin 1 C below the TSEL=1 trip at sf_hot fell from 56 to 39 mV,
-  so it was not kept. Open in ``signoff/pending`` (r2_period_term).
+  VA carries the gates of M5 and the twelve M6 units beside the 0.3 to
+  0.5 pF on VB and VG. Attempt 1: M4 at 10 x 0.5 um (same W/L, a quarter of
+  the gate area) gave 0.88 C against 1.06 C on the schematic, but M6's
+  margin 1 C below the TSEL=1 trip at sf_hot fell from 56 to 39 mV, so it
+  was not kept. Attempt 2, the hold-node clear (below, for R10), gave
+  0.94 C: the same small drop of VB as each SAMPLE opens hastens a marginal
+  collapse. Attempt 3, kept: M7 at 10 um in place of 20 um with M3 to M6
+  twice as wide doubles the current at the fold at the same trip, so the
+  collapse's time constant halves. The difference is now 0.59 C (85.69 C
+  against 85.11 C, core extracted, on the working tree of commit 1c94a60).
 
 Comparator threshold close to the on-state VB
   With TSEL=0 the on-state VB at the SAMPLE instant 0.5 C below the rising
-  trip clears the comparator's rising threshold by 0.4 to 35.6 mV over the
-  corners (``make d3-fall-mc``), against 50 mV in the review. Attempt 1, on a
-  copy on 2026-12-25 (with M4 also at 10 x 0.5 um): the input devices
-  tripled (three 0.42 x 1 um fingers each) moved both thresholds down by 60
-  to 65 mV and the margin rose by only 6 to 34 mV, and the VB left after the
-  collapse at 125 C then lay above the falling threshold at ss and fs (-6 and
-  -9 mV at 1.98 V), so OVT could read cold at 125 C. Cause: the window between
-  the on-state VB at the TSEL=0 fold and the collapsed VB at 125 C is narrower
-  than two 50 mV margins, the comparator's 43 mV hysteresis and its fall of
-  about 0.8 mV/K. The threshold was kept. The falling trip over 30 mismatch
-  samples at fs_cold stays within 0.37 C of the rising one, because VB drops
-  steeply just past the fold. Open in ``signoff/pending``
-  (d3_comparator_margin).
+  trip cleared the comparator's rising threshold by 0.4 to 35.6 mV over the
+  corners (``make d3-fall-mc``, commit 12ef147), against 50 mV in the
+  review. Attempt 1, on a copy (with M4 also at 10 x 0.5 um): the input
+  devices tripled (three 0.42 x 1 um fingers each) moved both thresholds
+  down by 60 to 65 mV and the margin rose by only 6 to 34 mV, and the VB
+  left after the collapse at 125 C then lay above the falling threshold at
+  ss and fs (-6 and -9 mV at 1.98 V), so OVT could read cold at 125 C; the
+  threshold was kept. Attempt 2, the hold-node clear: every period now
+  starts with the comparator reading hot, so only the rising threshold
+  decides; the worst margin rose to 19.0 mV. Attempt 3, twice the core
+  current (see the period term above): 30.8 to 70.2 mV over the corners and
+  both supply ends (core extracted, working tree of commit 1c94a60), worst
+  at fs_cold and 1.98 V. Cause of what remains: the TSEL=0 trip still lies
+  a little above the static fold, so 0.5 C below it VB at the sample sits
+  only some tens of millivolts over the threshold, and the threshold itself
+  rises by about 38 mV from 1.62 to 1.98 V because the comparator's load
+  current follows the supply. A supply-independent load for the comparator
+  is the next step. The falling trips stay within 0.22 C of the rising ones
+  at every corner. Open in ``signoff/pending`` (d3_comparator_margin).
 
 Reset switch leakage at 125 C
   At ff_hot and fs_cold the trip search found the core still on at 120 C
@@ -117,6 +128,13 @@ Metal-3 area at the VG via stack
   the VG wire was under the 0.24 um2 minimum. Cause: the two vias' own
   metal-3 pads are smaller than that, even together. Fix: a 0.5 x 0.5 um
   metal-3 patch at the stack.
+
+Latch-up spacing in the M5/M6 row
+  With the units drawn as two 25 um fingers for the doubled current, the
+  upper half of every finger away from the ring's sides lay more than 15 um
+  from a p-tap, and Magic's DRC flagged 34 LU.2 errors. Cause: the only taps
+  were in the ring, and row b sits between that row and the ring's top.
+  Fix: a p-tap strip across the ring between the row's gate bus and row b.
 
 Review runs
 -----------
@@ -172,10 +190,12 @@ Clear switch leaking the held voltage away
   (``benches/sh_droop.sp``), against 7 mV without it; 4 um devices still
   lost 27 mV. Cause: the off channel with its source at VSS. Fix: one
   0.42 x 1 um device whose far side is CLEARB, at VDD while the node holds,
-  so its gate sits below both of its terminals and the little it leaks
-  raises a low (hot) VH only; the PMOS switch's hold-side diffusion was
-  redrawn 1.5 times larger to balance the junctions. VH at 0.5 V now falls
-  10 to 12 mV over the 45 us at ff_hot and sf_hot.
+  so its gate sits below both of its terminals; the PMOS switch's hold-side
+  diffusion was redrawn 1.5 times larger to balance the junctions. VH at
+  0.5 V now falls 10 to 12 mV over the 45 us at ff_hot and sf_hot. Over the
+  half cycle from SAMPLE's fall to the load at 125 C the device adds 1 to
+  2 mV of droop between 0.2 and 0.6 V (a design-review run with the far
+  side taken at 1.0 V).
 
 Clear and sample overlapping
   With the clear in place, VB dropped by 169 mV as SAMPLE opened at tt
@@ -184,7 +204,10 @@ Clear and sample overlapping
   the length of the edges both switches conducted, draining VB to VSS. Fix:
   SAMPLE reaches the switch through an AND gate with CLEARB, so it opens
   only once the clear is off and its far side back at VDD. The drop is now
-  35 to 41 mV, the same each period.
+  29 to 47 mV, the same each period; the most is at ss_cold, where the clear
+  device's own gate charge first pulls VH to -109 mV as CLEARP falls. Run
+  without the clear device, the same netlist trips 0.47 C lower at ss_cold
+  and fs_cold (TSEL=0, one step of the search), and the same at TSEL=1.
 
 Sequencer
 ---------
@@ -213,3 +236,41 @@ Lowest OVT read at the load edge
 Icarus reading of ``$isunknown``
   Icarus Verilog 13 returned true for ``$isunknown`` on a concatenation whose
   bits were all known. Fix: the bench tests a reduction XOR instead.
+
+Model
+-----
+
+Slow open-loop sweeps
+  With ngspice's HSPICE compatibility, which signoff's header sets, the
+  model bench's open-loop sweeps of VG fell back to gmin stepping at almost
+  every point, about 80 s for each TSEL. Fix: 5 mV steps from 0.95 to
+  0.35 V and 5 C steps, about 18 s.
+
+One M7 law for both K
+  A single fitted law for M7 put the model's folds 0.45 C (TSEL=0) and
+  0.8 C (TSEL=1) off the folds read from the sweeps. Cause: M7's drain
+  voltage differs by the ratio of ln K, so it sits at a different point of
+  moderate inversion. Fix: a slope factor n7 for each K, then the stack's
+  offset and the drain-voltage laws set so that the model's fold matches the
+  swept one (within 0.06 C at every corner).
+
+No fold at fs_cold
+  The fitted n7 drifted above about 110 C, where leakage bends the sweeps,
+  and the model found no fold. Fix: n7 held at its mean near each fold, and
+  a fit window of +-15 C around it.
+
+Supply current low in reset
+  With M7's steady drain voltage used during RESET, the model's supply
+  current was 0.82 and 0.86 of the whole circuit's at tt. Cause: the
+  pull-up's current in the stack raises M6's source. Fix: the drain voltage
+  in reset is raised to carry the extra current; the ratios are now 0.94
+  and 0.95.
+
+Effective node capacitance for K = 12
+  The fit of C_VB to the collapse of VB was dominated by the leakage floor
+  of the collapsed VB. Fix: the fit compares VB only while it is above the
+  falling threshold less 30 mV, with a run 0.5 C above the fold added. The
+  fitted value (1.3 to 1.45 pF) lumps the mirror's and M5/M6's gate nodes
+  into the one state of the model, so it is well above VB's own
+  capacitance.
+
