@@ -39,8 +39,8 @@ deps:
 
 tests: deps build
 	$(PYTHON) -m pytest -q tests
-	sh benches/seq.sh rtl
-	sh benches/seq.sh gate
+	sh benches/seq.sh rtl check
+	sh benches/seq.sh gate check
 
 test: tests
 

@@ -19,7 +19,7 @@ case "$mode" in
       echo "seq: gate-level compilation failed" >&2; exit 1; }
     ;;
   *)
-    echo "usage: benches/seq.sh [rtl|gate]" >&2; exit 2
+    echo "usage: benches/seq.sh [rtl|gate] [check]" >&2; exit 2
     ;;
 esac
 
@@ -38,6 +38,10 @@ for name in failures periods_checked unknown_outputs; do
   fi
 done
 [ $status -eq 0 ] || exit 1
-grep -q '^failures = 0$' "build/seq/tb_$mode.log" || exit 1
-grep -q '^unknown_outputs = 0$' "build/seq/tb_$mode.log" || exit 1
+
+# the rows judge the figures; "check" also fails on a failed check, for make tests
+if [ "${2:-}" = check ]; then
+  grep -q '^failures = 0$' "build/seq/tb_$mode.log" || exit 1
+  grep -q '^unknown_outputs = 0$' "build/seq/tb_$mode.log" || exit 1
+fi
 exit 0
