@@ -96,10 +96,10 @@ datasheet: layout-png
 	$(PYTHON) tools/plot_whole.py $(word 1,$(DATASHEET_RUNS))/tt_temp_40.0_tsel_0.0 \
 	  $(word 2,$(DATASHEET_RUNS))/tt_temp_125.0_tsel_1.0 -o doc/whole_tt.png
 
-# outside CI: whole circuit with clk stopped two periods in cycle 0 or 7, high or low
+# outside CI: whole circuit with clk stopped two periods in cycle 0, 3 or 7, high or low
 stopped-clock:
 	$(SIGNOFF) sim -j 3 benches/review.toml stopped_clock --corner tt,ff_hot \
-	  --at phase=0,7 --at level=0,1
+	  --at phase=0,3,7 --at level=0,1
 
 # outside CI: whole circuit at 90 C, between the trips, tsel stepped each way
 tsel-step:

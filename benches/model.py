@@ -23,7 +23,8 @@ import modelfit as mf  # noqa: E402
 import tripsearch as ts  # noqa: E402
 import trip  # noqa: E402
 
-SOURCES = [ROOT / "model" / "spelter_trip.sv", ROOT / "rtl" / "seq.sv"]
+SOURCES = [ROOT / "model" / "spelter_trip.sv", ROOT / "rtl" / "seq.sv",
+           ROOT / "tb" / "model_probe.sv"]
 TOP = ROOT / "top" / "spelter_trip.spice"
 CYCLE = ts.CLOCK_PERIOD
 PERIOD = ts.PERIOD

@@ -1,15 +1,16 @@
-whole circuit with clk stopped for two periods in cycle 0 or 7, high or low
+whole circuit with clk stopped for two periods in a chosen cycle, high or low
 .include ../top/spelter_trip.spice
 .param vs={vdd}
 .param tc=30.517578125u
 .param t0=12u
-* stopped cycle (0: reset high, 7: sample high) and clk level while stopped
+* stopped cycle (0: reset high, 1 to 6: clear high, 7: sample high) and clk
+* level while stopped
 .param phase=0
 .param level=0
 
 * rising edges at t0 + k*tc; cycle 0s begin at k = 5, 13, 21, 29; loads at
-* t0 + (13.5 + 8n)*tc. the stop is in the cycle 0 at k = 29, or the cycle 7
-* before it, a quarter cycle into the half at the stopped level
+* t0 + (13.5 + 8n)*tc. the stop is in the cycle 0 at k = 29, or in that cycle
+* of the period before it, a quarter cycle into the half at the stopped level
 .param kstop={phase == 0 ? 29 : 21 + phase}
 .param thalt={t0 + (kstop + 0.75 - 0.5*level)*tc}
 * 16 whole cycles, so the free clock is back at the same phase

@@ -72,7 +72,8 @@ First round
      - Vds of M4 at ss_cold, 1.62 V, -20 C left under 4kT/q.
      - serious
      - M1/M2 60 x 1 um for a low Vsg, which leaves M4 its Vds under the
-       strong 20 x 1 um cascode that R7 needs.
+       strong cascode that R7 needs (20 x 1 um, 40 x 1 um since the
+       core's current was doubled).
      - ``headroom`` at ss_cold, both TSEL, on the whole front end and on the
        extracted core alone (``signoff/ctscore.toml``); see
        ``doc/failures.rst`` for the sizings tried.
@@ -82,9 +83,9 @@ First round
      - Sized together with R6 (D1 below).
      - ``headroom_trip`` rows: the least Vds - 4kT/q over M1 to M6 at the
        SAMPLE instant 1 C below each rising trip, every corner and both
-       supply ends, in CI. In the CI run of commit 12ef147 (core extracted)
-       the least is 54.95 mV (TSEL=1, sf_hot, 1.98 V) and 67.27 mV at
-       TSEL=0, above the 50 mV aim; the README has the table.
+       supply ends, in CI. In the CI run of commit aac9184 (core
+       extracted) the least is 55.85 mV (TSEL=1, sf_hot, 1.62 V) and
+       91.11 mV at TSEL=0, above the 50 mV aim; the README has the table.
    * - R8
      - Reset power: both branches run during RESET beside the pull-up.
      - minor
@@ -117,7 +118,8 @@ First round
      - ``seq`` bench checks every output cleared under rst_n with the clock
        running. ``make stopped-clock`` (whole circuit, core extracted, CLK
        stopped high and low for 16 cycles, commit 1c94a60): 1.34 uA at tt
-       and 1.57 uA at ff_hot in cycle 0, 0.29 uA and 82 nA in cycle 7; OVT
+       and 1.57 uA at ff_hot in cycle 0, 222 nA and 68 nA in cycle 3 (CLEAR
+       on), 0.29 uA and 82 nA in cycle 7; OVT
        and VALID hold, and every load after the restart is correct. The
        datasheet states the currents.
    * - R12
@@ -220,7 +222,8 @@ the trip, with leakage at 125 C, and with the clock stopped.
      - serious
      - M4 20 x 1 um (a small Vgs at the hot trip), M1/M2 60 x 1 um (M4's own
        Vds at ss_cold), M3 22 x 1 um (the trips re-centred); aim 4kT/q +
-       50 mV at trip - 1 C.
+       50 mV at trip - 1 C. With the doubled current M4 is 40 x 1 um and M3
+       42 x 1 um.
      - ``headroom_trip`` rows at every corner and both supply ends, on the
        extracted core; figures in the README.
    * - D2
