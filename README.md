@@ -254,7 +254,10 @@ gives the finding each answers.
 
 The CI run of commit aac9184 (`.ci/run` on a clean clone, empty HOME) took
 1321 s of wall time (22 min) and 115 CPU-minutes (user 6768 s, system 142 s), the
-datasheet's current sweep included. Bench by bench, measured on this 8-core
+datasheet's current sweep included. The CI run of commit 4b30147, which moved the
+model's probe bench to `tb/` and changed only documents besides, gave every figure of
+the results table and the four pictures unchanged, in 1374 s of wall time and
+121 CPU-minutes (user 7098 s, system 144 s). Bench by bench, measured on this 8-core
 machine with `signoff sim` at every corner the rows name, one bench at a time:
 
 | bench | runs | CPU time (user) | wall time | run |
