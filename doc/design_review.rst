@@ -317,7 +317,7 @@ node, start-up, headroom, power, the loop and the layout's DRC and LVS.
      - ``benches/sh_droop.sp`` at ff_hot and sf_hot (``make crossings``).
 
 Checked and found to hold: CLEAR's decode dips by at most 13 mV at the
-cycle 3 step (ss_cold, ff_hot), and its 6 to 7 step is monotonic; when
+step from cycle 2 to 3 (ss_cold, ff_hot), and its 6 to 7 step is monotonic; when
 SAMPLEP reaches 10 % of the supply, CLEARP is under 12 mV and CLEARB over
 1.59 V; a cleared hold node decides correctly within 2 mV of the rising
 threshold at the load at every corner; VB loses 13 to 34 pA to the clear at

@@ -57,8 +57,9 @@ module seq (
 
   // held-voltage clear, cycles 1 to 6, after the ovt load and before the next
   // sample, so that the charge the hold capacitor shares with vb never depends
-  // on the last decision. Decoded from two flip-flops: only the 3 to 4 step
-  // can glitch, and then low, which merely lets go of the clear for a moment
+  // on the last decision. Decoded from two flip-flops: only the step from
+  // cycle 2 to 3 (011 to 100) can glitch, and then low, which merely lets go
+  // of the clear for a moment
   assign clear = state[2] | state[1];
 
   // temperature select, held for a whole period, so OVT may reflect the
