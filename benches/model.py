@@ -67,6 +67,17 @@ def fmt(value):
     return f"{value:.6g}"
 
 
+def per_temperature(temps, *analyses):
+    """Control lines that run each (analysis, file stem, vectors) at each
+    temperature, writing STEM_TEMP.txt."""
+    text = ""
+    for temp in temps:
+        text += f"option temp={temp}\n"
+        for analysis, stem, vectors in analyses:
+            text += f"{analysis}\nwrdata {stem}_{temp:g}.txt {vectors}\ndestroy all\n"
+    return text
+
+
 # block simulations
 
 class Blocks:
@@ -109,15 +120,11 @@ class Blocks:
                 ".control\nset num_threads=1\n"
                 "save v(vb) i(vdd) v(xc.vd)\n")
         start, stop, step = GATE_SWEEP
-        for temp in SWEEP_TEMPS:
-            body += (f"option temp={temp}\n"
-                     f"dc vg {start} {stop} {step}\n"
-                     f"wrdata sweep_{temp:g}.txt v(vb) i(vdd) v(xc.vd)\n"
-                     "destroy all\n"
-                     "* leakage, with m7 off\n"
-                     "dc vg 0 0.002 0.001\n"
-                     f"wrdata leak_{temp:g}.txt i(vdd)\n"
-                     "destroy all\n")
+        # the second sweep reads the leakage, with m7 off
+        body += per_temperature(SWEEP_TEMPS,
+                                (f"dc vg {start} {stop} {step}", "sweep",
+                                 "v(vb) i(vdd) v(xc.vd)"),
+                                ("dc vg 0 0.002 0.001", "leak", "i(vdd)"))
         body += ".endc\n"
         folder = self.run(f"open_loop_t{tsel}", self.deck("open-loop core", body), SWEEP_TEMPS)
         sweeps = {}
@@ -140,11 +147,8 @@ class Blocks:
                 "xc vdd 0 in out schmitt\n"
                 "xl out 0 0 vload vload outb sky130_fd_sc_hd__inv_1\n"
                 ".control\nset num_threads=1\nsave v(in) v(out) i(vdd)\n")
-        for temp in temps:
-            body += (f"option temp={temp}\n"
-                     f"tran 1u {TRIANGLE[-1][0]:.6g}\n"
-                     f"wrdata comparator_{temp:g}.txt v(in) v(out) i(vdd)\n"
-                     "destroy all\n")
+        body += per_temperature(temps, (f"tran 1u {TRIANGLE[-1][0]:.6g}", "comparator",
+                                        "v(in) v(out) i(vdd)"))
         body += ".endc\n"
         folder = self.run("comparator", self.deck("comparator", body), temps)
         rows = []
@@ -170,11 +174,7 @@ class Blocks:
                 "xon vdd 0 ron tsel bon bon ctscore\n"
                 "xoff vdd 0 roff tsel boff boff ctscore\n"
                 ".control\nset num_threads=1\nsave i(vbon) i(eboff)\n")
-        for temp in temps:
-            body += (f"option temp={temp}\n"
-                     "dc vbon 0.3 1.0 0.05\n"
-                     f"wrdata pull_up_{temp:g}.txt i(vbon) i(eboff)\n"
-                     "destroy all\n")
+        body += per_temperature(temps, ("dc vbon 0.3 1.0 0.05", "pull_up", "i(vbon) i(eboff)"))
         body += ".endc\n"
         folder = self.run("pull_up", self.deck("reset pull-up", body), temps)
         rows = []
