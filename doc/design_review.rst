@@ -307,16 +307,22 @@ node, start-up, headroom, power, the loop and the layout's DRC and LVS.
        device.
      - minor
      - Figure corrected in ``doc/failures.rst``.
-     - ``make r10-kick``; the trip rows.
+     - The figures at ss_cold come from a whole-circuit deck of that
+       review, which the project does not keep; ``make r10-kick`` gives the
+       drop at tt and fs_cold (17 to 40 mV); the trip rows.
    * - T4
      - The hold cell's comment said the clear device leaks only toward a
        low VH; at 125 C it adds 1 to 2 mV of downward droop between 0.2 and
        0.6 V before the load.
      - minor
      - Comment and note corrected; the droop stays within the plan's 10 mV.
-     - ``benches/sh_droop.sp`` at ff_hot and sf_hot (``make crossings``).
+     - A leakage deck of that review at ff_hot and sf_hot, with the far
+       side taken at 1.0 V, which the project does not keep;
+       ``benches/sh_droop.sp`` (``make crossings``) gives the droop at
+       ff_hot with the passives high.
 
-Checked and found to hold: CLEAR's decode dips by at most 13 mV at the
+Checked and found to hold, in decks of that review that the project does not
+keep: CLEAR's decode dips by at most 13 mV at the
 step from cycle 2 to 3 (ss_cold, ff_hot), and its 6 to 7 step is monotonic; when
 SAMPLEP reaches 10 % of the supply, CLEARP is under 12 mV and CLEARB over
 1.59 V; a cleared hold node decides correctly within 2 mV of the rising

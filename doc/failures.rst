@@ -233,6 +233,14 @@ Lowest OVT read at the load edge
   which leaves the same clock edge through its own buffer, was still rising.
   Fix: the lowest OVT is taken from 1 us after VALID crosses half the supply.
 
+Sequencer bench hiding its figures
+  With the early-SAMPLE fault planted, the sequencer bench exited 1 on its
+  failed checks, so signoff found no figure and counted an error, not a
+  caught fault (CI run of commit 0e18527). Cause: ``benches/seq.sh`` failed
+  on any failed check as well as on a missing figure. Fix: it prints its
+  figures and exits 0 once they are all there, so the rows judge them;
+  ``make tests`` passes ``check`` and still fails on a failed check.
+
 Icarus reading of ``$isunknown``
   Icarus Verilog 13 returned true for ``$isunknown`` on a concatenation whose
   bits were all known. Fix: the bench tests a reduction XOR instead.
