@@ -42,9 +42,8 @@ let d3 = v(vb1) - v(xc1.va)
 let d5 = v(xc1.va)
 let d4 = v(xc1.pg) - v(xc1.vc)
 let d6 = v(xc1.vc) - v(xc1.vd)
-let d7 = v(xc1.vc) - v(xc1.vs)
-echo "xc1 vds m1 m2 m3 m5 m4 m6a m6d: $&d1 $&d2 $&d3 $&d5 $&d4 $&d6 $&d7"
-foreach d d1 d2 d3 d5 d4 d6 d7
+echo "xc1 vds m1 m2 m3 m5 m4 m6: $&d1 $&d2 $&d3 $&d5 $&d4 $&d6"
+foreach d d1 d2 d3 d5 d4 d6
   if $d < m
     let m = $d
   end

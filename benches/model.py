@@ -210,8 +210,9 @@ class Blocks:
                 f"rtsel tselsrc tsel {SOURCE_OHMS}\n"
                 + dut +
                 "cov ovt 0 20f\ncva valid 0 20f\n"
-                "* the kit's flip-flops lose their state at looser tolerances\n"
-                ".option reltol=1e-5\n"
+                "* the kit's flip-flops lose their state at looser tolerances, and under the\n"
+                "* trapezoidal rule even at this one (a flop changed on a falling clock edge)\n"
+                ".option reltol=1e-5 method=gear\n"
                 ".control\nset num_threads=1\nsave v(valid) i(vdd)\n"
                 f"tran 0.25u {WHOLE_STOP:.6e}\n"
                 "wrdata supply.txt v(valid) i(vdd)\n"

@@ -26,8 +26,9 @@ xl4 ovt vss vss vdrv vdrv ovtb sky130_fd_sc_hd__inv_1
 xl5 valid vss vss vdrv vdrv validb sky130_fd_sc_hd__inv_1
 
 * the kit's flops lose their state at default tolerances and 1 us steps,
-* so the step and the relative tolerance are held tight
-.option reltol=1e-5
+* so the step and the relative tolerance are held tight; and under the
+* trapezoidal rule even so (a flop changed on a falling clock edge)
+.option reltol=1e-5 method=gear
 .control
 save vdd clk rst_n cmp reset sample tsel_q ovt valid vdd#branch
 tran 20n 640u 0 200n

@@ -39,8 +39,9 @@ xtop vdd 0 clk rst_n tsel ovt valid spelter_trip
 cov ovt 0 20f
 cva valid 0 20f
 
-* the kit's flip-flops lose their state at looser tolerances
-.option reltol=1e-5
+* the kit's flip-flops lose their state at looser tolerances, and under the
+* trapezoidal rule even at this one (a flop changed on a falling clock edge)
+.option reltol=1e-5 method=gear
 
 .control
 save v(clk) v(ovt) v(valid) v(vdd) i(vdd) v(xtop.reset) v(xtop.sample) v(xtop.vb) v(xtop.vh)

@@ -27,7 +27,7 @@ CHARGE = 1.602176634e-19
 # the core's levels are read this long before SAMPLE's closing edge
 BEFORE_SAMPLE_EDGE = 0.2e-6
 # core nodes that set the drain-source voltages of m1 to m6
-CORE_NODES = ("vb", "pg", "va", "vc", "vd", "vs")
+CORE_NODES = ("vb", "pg", "va", "vc", "vd")
 
 
 def env(name):
@@ -139,8 +139,9 @@ class Bench:
             + "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip\n"
             "cov ovt 0 20f\ncva valid 0 20f\n"
             f".ic v(xtop.vh)={0.5 * vdd}\n"
-            "* the kit's flip-flops lose their state at looser tolerances\n"
-            ".option reltol=1e-5\n"
+            "* the kit's flip-flops lose their state at looser tolerances, and under the\n"
+            "* trapezoidal rule even at this one (a flop changed on a falling clock edge)\n"
+            ".option reltol=1e-5 method=gear\n"
             ".control\n"
             "save v(ovt) v(valid)\n"
             f"tran 0.25u {stop:.6e}\n"
@@ -236,8 +237,8 @@ def core_node(name):
 
 
 def drain_voltages(at, vdd, tsel):
-    """Vds of m1 to m6 from the core's node voltages; with tsel = 1 the switched m6
-    units see vc - vs."""
+    """Vds of m1 to m6 from the core's node voltages. Every m6 unit sits
+    between vc and vd; tsel switches m5 units, whose vds is va as diodes."""
     vds = {
         "m1": vdd - at["vb"],
         "m2": vdd - at["pg"],
@@ -246,8 +247,6 @@ def drain_voltages(at, vdd, tsel):
         "m4": at["pg"] - at["vc"],
         "m6": at["vc"] - at["vd"],
     }
-    if tsel:
-        vds["m6_switched"] = at["vc"] - at["vs"]
     return vds
 
 

@@ -18,45 +18,51 @@ module spelter_front_model (
 );
 
   // laws are taken about this temperature
-  parameter real temp0_c = 87.4;
+  parameter real temp0_c = 86.6;
 
-  // left stack, M3 over M5: vb = v0 + 2 n vt ln(i / i_ref)
-  parameter real n_0  = 1.58087;
-  parameter real n_1  = 0.000514443;
-  parameter real v0_0 = 0.471718;
-  parameter real v0_1 = -0.00340352;
+  // left stack, M3 over M5: vb = v0 + 2 n vt ln(i / i_ref); with k = 12 only
+  // a quarter of M5 conducts, so the offset is taken for each k
+  parameter real n_0      = 1.58024;
+  parameter real n_1      = 0.000546063;
+  parameter real v0_k3_0  = 0.469701;
+  parameter real v0_k3_1  = -0.00352105;
+  parameter real v0_k12_0 = 0.544761;
+  parameter real v0_k12_1 = -0.00296673;
 
-  // M7, linear: beta7 (vg - vth7 - n7 vd / 2) vd in strong inversion
-  parameter real vth7_0    = 0.485596;
-  parameter real kappa7    = 0.000897722;
-  parameter real beta7_0   = 8.43177e-06;
-  parameter real beta7_exp = -1.52928;
-  parameter real n7_k3     = 1.32213;
-  parameter real n7_k12    = 1.18561;
+  // M7, linear: beta7 (vg - vth7 - n7 vd / 2) vd in strong inversion; with
+  // k = 12 its second segment doubles its length
+  parameter real vth7_0        = 0.48706;
+  parameter real kappa7        = 0.000798681;
+  parameter real beta7_k3_0    = 8.56728e-06;
+  parameter real beta7_k3_exp  = -1.07611;
+  parameter real beta7_k12_0   = 4.31376e-06;
+  parameter real beta7_k12_exp = -1.84097;
+  parameter real n7_k3         = 1.30844;
+  parameter real n7_k12        = 1.32504;
 
-  // drain of M7 under the k units of M6: vd = nd vt ln(k)
-  parameter real nd_k3_0  = 1.15968;
-  parameter real nd_k3_1  = 0.0013835;
-  parameter real nd_k12_0 = 1.11768;
-  parameter real nd_k12_1 = 0.000642357;
+  // drain of M7 under M6, k times M5: vd = nd vt ln(k)
+  parameter real nd_k3_0  = 1.13708;
+  parameter real nd_k3_1  = 0.000506492;
+  parameter real nd_k12_0 = 1.12988;
+  parameter real nd_k12_1 = -0.000401531;
 
   // node VB/VG as its slow collapse sees it, for each k; share of VB - VH that
   // VB gives the hold capacitor as SAMPLE closes; VH less VB as it opens
-  parameter real c_vb_k3    = 1.35476e-12;
-  parameter real c_vb_k12   = 1.30177e-12;
-  parameter real hold_share = 0.0498016;
-  parameter real v_pedestal = -0.00922001;
-  parameter real i_reset_0  = 6.00034e-07;
-  parameter real i_reset_1  = -3.85659e-11;
+  parameter real c_vb_k3    = 1.57997e-12;
+  parameter real c_vb_k12   = 1.23435e-12;
+  parameter real hold_share = 0.0399994;
+  parameter real v_pedestal = -0.00606109;
+  parameter real i_reset_0  = 2.16323e-07;
+  parameter real i_reset_1  = -4.2704e-11;
 
   // comparator: cmp rises as vh falls below v_fall, falls above v_rise
-  parameter real v_rise_0   = 0.519435;
-  parameter real v_rise_1   = -0.000784844;
-  parameter real v_fall_0   = 0.472298;
-  parameter real v_fall_1   = -0.000890909;
-  parameter real i_cmp_on_0 = 6.71572e-08;
-  parameter real i_cmp_on_1 = -1.6002e-11;
-  parameter real i_cmp_off  = 2.088e-10;
+  parameter real v_rise_0   = 0.520055;
+  parameter real v_rise_1   = -0.000777567;
+  parameter real v_fall_0   = 0.472998;
+  parameter real v_fall_1   = -0.000885059;
+  parameter real i_cmp_on_0 = 6.71735e-08;
+  parameter real i_cmp_on_1 = -1.62708e-11;
+  parameter real i_cmp_off  = 2.05429e-10;
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real CHARGE    = 1.602176634e-19;
@@ -83,16 +89,17 @@ module spelter_front_model (
     return line(n_0, n_1, t);
   endfunction
 
-  function automatic real v0_at(input real t);
-    return line(v0_0, v0_1, t);
+  function automatic real v0_at(input real t, input logic k12);
+    return k12 ? line(v0_k12_0, v0_k12_1, t) : line(v0_k3_0, v0_k3_1, t);
   endfunction
 
   function automatic real vth7_at(input real t);
     return vth7_0 - kappa7 * (t - temp0_c);
   endfunction
 
-  function automatic real beta7_at(input real t);
-    return beta7_0 * ((t + KELVIN) / (temp0_c + KELVIN)) ** beta7_exp;
+  function automatic real beta7_at(input real t, input logic k12);
+    return k12 ? beta7_k12_0 * ((t + KELVIN) / (temp0_c + KELVIN)) ** beta7_k12_exp
+               : beta7_k3_0 * ((t + KELVIN) / (temp0_c + KELVIN)) ** beta7_k3_exp;
   endfunction
 
   function automatic real n7_at(input real t, input logic k12);
@@ -114,12 +121,12 @@ module spelter_front_model (
     return 1.0 / (1.0 + $exp(-x));
   endfunction
 
-  function automatic real stack_current(input real v, input real t);
-    return I_REF * $exp((v - v0_at(t)) / (2.0 * n_at(t) * thermal_voltage(t)));
+  function automatic real stack_current(input real v, input real t, input logic k12);
+    return I_REF * $exp((v - v0_at(t, k12)) / (2.0 * n_at(t) * thermal_voltage(t)));
   endfunction
 
-  function automatic real stack_voltage(input real i, input real t);
-    return v0_at(t) + 2.0 * n_at(t) * thermal_voltage(t) * $ln(i / I_REF);
+  function automatic real stack_voltage(input real i, input real t, input logic k12);
+    return v0_at(t, k12) + 2.0 * n_at(t) * thermal_voltage(t) * $ln(i / I_REF);
   endfunction
 
   // ekv, source at vss: 2 n7 beta7 vt^2 (F(forward)^2 - F(reverse)^2)
@@ -131,7 +138,7 @@ module spelter_front_model (
     overdrive = v - vth7_at(t);
     forward = softplus(overdrive / (2.0 * n7 * vt));
     reverse = softplus((overdrive - n7 * drain) / (2.0 * n7 * vt));
-    return 2.0 * n7 * beta7_at(t) * vt * vt * (forward * forward - reverse * reverse);
+    return 2.0 * n7 * beta7_at(t, k12) * vt * vt * (forward * forward - reverse * reverse);
   endfunction
 
   function automatic real i7(input real v, input real t, input logic k12);
@@ -145,7 +152,7 @@ module spelter_front_model (
     vt = thermal_voltage(t);
     n7 = n7_at(t, k12);
     x_reverse = (v - vth7_at(t) - n7 * drain) / (2.0 * n7 * vt);
-    return 2.0 * n7 * beta7_at(t) * vt * softplus(x_reverse) * sigmoid(x_reverse);
+    return 2.0 * n7 * beta7_at(t, k12) * vt * softplus(x_reverse) * sigmoid(x_reverse);
   endfunction
 
   // in reset the pull-up feeds the stack too, so M5 carries more than M6's
@@ -154,20 +161,22 @@ module spelter_front_model (
   function automatic real i7_reset(input real v, input real t, input logic k12);
     real vt, k, nd, top, x, drain, i, change;
     int j;
+    logic done;
     vt = thermal_voltage(t);
     k = k12 ? 12.0 : 3.0;
     nd = vd(t, k12) / (vt * (k12 ? LN12 : LN3));
-    top = $ln(k * stack_current(v, t));
+    top = $ln(k * stack_current(v, t, k12));
     i = i7(v, t, k12);
     x = $ln(i > 1e-30 ? i : 1e-30);
-    for (j = 0; j < 30; j++) begin
+    done = 1'b0;
+    for (j = 0; j < 30 && !done; j++) begin
       if (x > top - 1e-9) x = top - 1e-9;
       drain = nd * vt * (top - x);
       i = i7_at(v, drain, t, k12);
       if (i < 1e-30) i = 1e-30;
       change = -(x - $ln(i)) / (1.0 + i7_drain_slope(v, drain, t, k12) * nd * vt / i);
       x = x + change;
-      if (change < 1e-10 && change > -1e-10) break;
+      done = change < 1e-10 && change > -1e-10;
     end
     if (x > top - 1e-9) x = top - 1e-9;
     return $exp(x);
@@ -177,15 +186,15 @@ module spelter_front_model (
   // pull-up in reset
   function automatic real drive(input real v, input real t, input logic k12,
                                 input logic pull);
-    if (pull) return i7_reset(v, t, k12) - stack_current(v, t) + line(i_reset_0, i_reset_1, t);
-    return i7(v, t, k12) - stack_current(v, t);
+    if (pull) return i7_reset(v, t, k12) - stack_current(v, t, k12) + line(i_reset_0, i_reset_1, t);
+    return i7(v, t, k12) - stack_current(v, t, k12);
   endfunction
 
   // the stack voltage for the current M7 passes at gate voltage v
   function automatic real loop_voltage(input real v, input real t, input logic k12);
     real i;
     i = i7(v, t, k12);
-    return stack_voltage(i > 1e-30 ? i : 1e-30, t);
+    return stack_voltage(i > 1e-30 ? i : 1e-30, t, k12);
   endfunction
 
   // the gate voltage of the largest loop_voltage(v) - v: grid, then golden section
@@ -252,8 +261,10 @@ module spelter_front_model (
                                     input real t, input logic k12, input logic pull);
     real v, now, slope, residual, change;
     int j;
+    logic done;
     v = v_old;
-    for (j = 0; j < 20; j++) begin
+    done = 1'b0;
+    for (j = 0; j < 20 && !done; j++) begin
       now = drive(v, t, k12, pull);
       slope = (drive(v + 1e-6, t, k12, pull) - now) / 1e-6;
       residual = c * (v - v_old) / dt - now;
@@ -261,7 +272,7 @@ module spelter_front_model (
       if (change > 0.1) change = 0.1;
       if (change < -0.1) change = -0.1;
       v = v + change;
-      if (change < 1e-7 && change > -1e-7) break;
+      done = change < 1e-7 && change > -1e-7;
     end
     return v;
   endfunction
@@ -327,7 +338,7 @@ module spelter_trip_model (
 );
 
   // sequencer, clock and pin buffers
-  parameter real i_logic = 7.34119e-09;
+  parameter real i_logic = 7.297e-09;
 
   logic cmp, reset, sample, clear, tsel_q;
   real vb, vh, idd_front;

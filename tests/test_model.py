@@ -1,4 +1,7 @@
 import math
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -7,6 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+# the distribution's icarus (12 on debian bookworm) rejects some syntax that
+# later versions take
+DISTRIBUTION = Path("/usr/bin")
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -15,8 +21,11 @@ import model as bench  # noqa: E402
 import tripsearch as ts  # noqa: E402
 from modelfit import FitError  # noqa: E402
 
-CORE = {"temp0_c": 87.0, "n_0": 1.58, "n_1": 4e-4, "v0_0": 0.53, "v0_1": -3.2e-3,
-        "vth7_0": 0.483, "kappa7": 8.5e-4, "beta7_0": 4.3e-6, "beta7_exp": -1.1,
+# k = 12 runs m5 at a quarter of its width and m7 at twice its length
+CORE = {"temp0_c": 87.0, "n_0": 1.58, "n_1": 4e-4, "v0_k3_0": 0.53, "v0_k3_1": -3.2e-3,
+        "v0_k12_0": 0.60, "v0_k12_1": -3.2e-3,
+        "vth7_0": 0.483, "kappa7": 8.5e-4, "beta7_k3_0": 4.3e-6, "beta7_k3_exp": -1.1,
+        "beta7_k12_0": 2.1e-6, "beta7_k12_exp": -1.2,
         "n7_k3": 1.32, "n7_k12": 1.18, "nd_k3_0": 1.155, "nd_k3_1": 1e-3,
         "nd_k12_0": 1.10, "nd_k12_1": 1e-3, "i_reset_0": 6e-7, "i_reset_1": 0.0,
         "c_vb_k3": 1.3e-12, "c_vb_k12": 1.0e-12, "hold_share": 0.05,
@@ -40,6 +49,20 @@ def test_stack_slope_of_the_other_sign_is_not_flipped():
     current = np.geomspace(2e-9, 60e-9, 25)
     vb = 0.55 - 2.0 * 1.3 * vt * np.log(current / mf.I_REF)
     assert mf.fit_stack(vb, current, vt)[0] == pytest.approx(-1.3, rel=1e-9)
+
+
+def test_stack_offsets_for_each_k_share_one_slope():
+    vt = float(mf.thermal_voltage(90.0))
+    sets = []
+    for k, v0, low in ((12, 0.61, 5e-9), (3, 0.54, 2e-9)):
+        current = np.geomspace(low, 80e-9, 20)
+        sets.append((k, v0 + 2.0 * 1.45 * vt * np.log(current / mf.I_REF), current))
+    n, offsets = mf.fit_stacks(sets, vt)
+    assert n == pytest.approx(1.45, rel=1e-9)
+    assert offsets[3] == pytest.approx(0.54, abs=1e-12)
+    assert offsets[12] == pytest.approx(0.61, abs=1e-12)
+    with pytest.raises(FitError):
+        mf.fit_stacks([(3, [], [])], vt)
 
 
 def test_stack_needs_positive_currents():
@@ -100,12 +123,14 @@ def test_reset_current_raises_m6_source():
 def test_fit_m7_recovers_parameters():
     vt = float(mf.thermal_voltage(85.0))
     sets = []
-    for k, n7, vd in ((3, 1.33, 0.038), (12, 1.17, 0.085)):
+    # m7 is twice as long with k = 12
+    for k, n7, vd, beta7 in ((3, 1.33, 0.038, 4.2e-6), (12, 1.17, 0.085, 2.1e-6)):
         vg = np.linspace(0.52, 0.70, 40)
         vds = np.full_like(vg, vd)
-        sets.append((k, vg, vds, mf.m7_current(vg, vds, 4.2e-6, 0.487, n7, vt)))
+        sets.append((k, vg, vds, mf.m7_current(vg, vds, beta7, 0.487, n7, vt)))
     fit = mf.fit_m7(sets, vt)
-    assert fit["beta7"] == pytest.approx(4.2e-6, rel=1e-4)
+    assert fit["beta7_k3"] == pytest.approx(4.2e-6, rel=1e-4)
+    assert fit["beta7_k12"] == pytest.approx(2.1e-6, rel=1e-4)
     assert fit["vth7"] == pytest.approx(0.487, abs=1e-5)
     assert fit["n7_k3"] == pytest.approx(1.33, rel=1e-4)
     assert fit["n7_k12"] == pytest.approx(1.17, rel=1e-4)
@@ -199,6 +224,9 @@ def test_fit_core_on_its_own_equations():
         assert mf.model_fold(fitted, tsel) == pytest.approx(fold, abs=0.1)
     assert values["n7_k3"] == pytest.approx(1.32, rel=1e-3)
     assert values["kappa7"] == pytest.approx(8.5e-4, rel=1e-2)
+    assert values["beta7_k12_0"] / values["beta7_k3_0"] == pytest.approx(
+        params.law("beta7_k12", values["temp0_c"]) / params.law("beta7_k3", values["temp0_c"]),
+        rel=2e-2)
 
 
 # the node in time
@@ -393,6 +421,36 @@ def test_logic_netlist_refuses_a_miswired_front():
 
 # simulators
 
+def icarus_version(tool):
+    result = subprocess.run([str(tool), "-V"], capture_output=True, text=True)
+    first = (result.stdout + result.stderr).strip().splitlines()
+    assert first and "version" in first[0], f"{tool} -V: no version"
+    return first[0].split("version", 1)[1].strip()
+
+
+@pytest.fixture(params=["path", "distribution"])
+def icarus(request, tmp_path_factory, monkeypatch):
+    """iverilog and vvp as the model bench calls them: the pair on PATH, or
+    the distribution's pair put first on PATH. The distribution's must exist."""
+    found = {tool: shutil.which(tool) for tool in ("iverilog", "vvp")}
+    for tool, where in found.items():
+        assert where, f"{tool} not on PATH"
+    if request.param == "distribution":
+        for tool in found:
+            assert (DISTRIBUTION / tool).is_file(), \
+                f"{DISTRIBUTION / tool} missing: install the distribution's iverilog"
+        if icarus_version(DISTRIBUTION / "iverilog") == icarus_version(found["iverilog"]):
+            pytest.skip("the iverilog on PATH is the distribution's version: "
+                        "the path case covers it")
+        shims = tmp_path_factory.mktemp("distribution_icarus")
+        for tool in found:
+            (shims / tool).symlink_to(DISTRIBUTION / tool)
+        monkeypatch.setenv("PATH", f"{shims}{os.pathsep}{os.environ['PATH']}")
+        for tool in found:
+            assert icarus_version(shutil.which(tool)) == icarus_version(DISTRIBUTION / tool)
+    return icarus_version(shutil.which("iverilog"))
+
+
 def test_block_run_checks_the_temperature(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
@@ -410,7 +468,7 @@ def test_block_run_checks_the_temperature(tmp_path, monkeypatch):
         blocks.run("broken", text.replace("r2 b 0 1k", "r2 b 0 nomodel"), [50.0])
 
 
-def test_icarus_trip_near_its_own_trip_c(tmp_path):
+def test_icarus_trip_near_its_own_trip_c(tmp_path, icarus):
     model = bench.Model(tmp_path)
     for tsel in (0, 1):
         trip_c = model.trip_c(tsel, 1.8)
@@ -420,7 +478,7 @@ def test_icarus_trip_near_its_own_trip_c(tmp_path):
     assert model.trip_c(1, 1.8) > model.trip_c(0, 1.8) + 10.0
 
 
-def test_icarus_idd_counts_the_branches(tmp_path):
+def test_icarus_idd_counts_the_branches(tmp_path, icarus):
     model = bench.Model(tmp_path)
     low = model.average_idd(27.0, 0, 1.8)
     high = model.average_idd(27.0, 1, 1.8)
@@ -438,7 +496,7 @@ def sv_defaults():
     return values
 
 
-def test_icarus_and_numpy_collapse_alike(tmp_path):
+def test_icarus_and_numpy_collapse_alike(tmp_path, icarus):
     """The same equations in both: VB as SAMPLE closes, just above the fold,
     where the collapse is most sensitive."""
     params = mf.Params(sv_defaults())

@@ -97,19 +97,19 @@ def test_the_core_nodes_go_to_their_own_trace(bench):
     text, _ = bench.deck_front(80.0, 1.8, 0, "cold", nodes=True)
     line = re.search(r"^wrdata nodes.txt (.*)$", text, re.M).group(1)
     assert line.split() == ["v(vb)", "v(xf.xcore.pg)", "v(xf.xcore.va)",
-                            "v(xf.xcore.vc)", "v(xf.xcore.vd)", "v(xf.xcore.vs)"]
+                            "v(xf.xcore.vc)", "v(xf.xcore.vd)"]
     plain, _ = bench.deck_front(80.0, 1.8, 0, "cold")
     assert "nodes.txt" not in plain
 
 
-LEVELS = {"vb": 0.6, "pg": 1.0, "va": 0.25, "vc": 0.3, "vd": 0.05, "vs": 0.07}
+LEVELS = {"vb": 0.6, "pg": 1.0, "va": 0.25, "vc": 0.3, "vd": 0.05}
 
 
 def test_drain_voltages_from_known_nodes():
     vds = trip.drain_voltages(LEVELS, 1.8, 0)
     assert vds == pytest.approx({"m1": 1.2, "m2": 0.8, "m3": 0.35, "m5": 0.25,
                                  "m4": 0.7, "m6": 0.25})
-    assert trip.drain_voltages(LEVELS, 1.8, 1)["m6_switched"] == pytest.approx(0.23)
+    assert trip.drain_voltages(LEVELS, 1.8, 1) == vds
 
 
 def test_a_missing_node_fails():

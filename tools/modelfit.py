@@ -56,9 +56,11 @@ def m7_current(vg, vd, beta7, vth7, n7, vt):
 # line: a_0 + a_1 (T - T0); power: a_0 (T / T0)^a_exp, T absolute
 LAWS = {
     "n": "line",
-    "v0": "line",
+    "v0_k3": "line",
+    "v0_k12": "line",
     "vth7": "line",
-    "beta7": "power",
+    "beta7_k3": "power",
+    "beta7_k12": "power",
     "nd_k3": "line",
     "nd_k12": "line",
     "i_reset": "line",
@@ -97,6 +99,8 @@ class Params:
         at["vt"] = vt
         at["k"] = k
         at["n7"] = self.values[f"n7_k{k}"]
+        at["beta7"] = at[f"beta7_k{k}"]
+        at["v0"] = at[f"v0_k{k}"]
         at["vd"] = drain_voltage(k, at[f"nd_k{k}"], vt)
         if f"c_vb_k{k}" in self.values:
             at["c_vb"] = self.values[f"c_vb_k{k}"]
@@ -287,6 +291,27 @@ def fit_line(x, y):
     return float(slope), float(intercept)
 
 
+def fit_stacks(sets, vt):
+    """n shared and v0 for each k of vb = v0 + 2 n vt ln(i / i_ref), from
+    (k, vb, i) sets, by least squares: K = 12 runs M5 at a quarter of its
+    width, which moves the offset alone."""
+    keys = sorted({k for k, *_ in sets})
+    rows, targets = [], []
+    for k, vb, current in sets:
+        vb = np.asarray(vb, dtype=float)
+        current = np.asarray(current, dtype=float)
+        if len(vb) == 0:
+            raise FitError(f"K={k}: no stack points")
+        if np.any(current <= 0.0):
+            raise FitError("stack fit needs positive currents")
+        columns = [2.0 * vt * np.log(current / I_REF)]
+        columns += [np.full_like(vb, 1.0 if key == k else 0.0) for key in keys]
+        rows.append(np.column_stack(columns))
+        targets.append(vb)
+    solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)
+    return float(solution[0]), {k: float(v) for k, v in zip(keys, solution[1:])}
+
+
 def fit_stack(vb, current, vt):
     """n and v0 of vb = v0 + 2 n vt ln(i / i_ref) by least squares."""
     vb = np.asarray(vb, dtype=float)
@@ -330,25 +355,29 @@ def gauss_newton(residual, start, iterations=100, tolerance=1e-12):
 
 
 def fit_m7(sets, vt, n7_held=None):
-    """beta7 and vth7 shared, n7 for each k (or as held in n7_held), from
-    (k, vg, vd, i) sets: the log of the current in each set against the EKV law."""
+    """vth7 shared, beta7 and n7 for each k (n7 as held in n7_held where given),
+    from (k, vg, vd, i) sets: the log of the current in each set against the
+    EKV law. M7 is longer with K = 12, so its beta differs."""
     keys = sorted({k for k, *_ in sets})
     free = [k for k in keys if not n7_held or k not in n7_held]
+    base = len(keys) + 1
 
     def n7_of(p, k):
-        return p[2 + free.index(k)] if k in free else n7_held[k]
+        return p[base + free.index(k)] if k in free else n7_held[k]
 
     def residual(p):
         out = []
         for k, vg, vd, current in sets:
-            model = m7_current(vg, vd, math.exp(p[0]), p[1], n7_of(p, k), vt)
+            model = m7_current(vg, vd, math.exp(p[keys.index(k)]), p[len(keys)],
+                               n7_of(p, k), vt)
             out.append(np.log(np.maximum(model, 1e-30)) - np.log(current))
         return np.concatenate(out)
 
-    start = [math.log(4e-6), 0.5] + [1.25] * len(free)
+    start = [math.log(4e-6)] * len(keys) + [0.5] + [1.25] * len(free)
     p, cost = gauss_newton(residual, start)
-    fit = {"beta7": math.exp(p[0]), "vth7": float(p[1])}
+    fit = {"vth7": float(p[len(keys)])}
     for k in keys:
+        fit[f"beta7_k{k}"] = math.exp(p[keys.index(k)])
         fit[f"n7_k{k}"] = float(n7_of(p, k))
     fit["rms"] = math.sqrt(cost / sum(len(s[1]) for s in sets))
     return fit
@@ -454,7 +483,7 @@ def fit_core(sweeps):
 
     def fit_temperature(temp, n7_held=None):
         vt = float(thermal_voltage(temp))
-        stack_vb, stack_i, m7_sets, drains = [], [], [], {}
+        stack_sets, m7_sets, drains = [], [], {}
         for tsel in (0, 1):
             if abs(temp - folds[tsel]) > FOLD_WINDOW or (tsel, temp) not in sweeps:
                 continue
@@ -464,16 +493,17 @@ def fit_core(sweeps):
             v_star = fold[0]
             i_star = float(np.interp(v_star, vg, current))
             near = (current > STACK_SPAN[0] * i_star) & (current < STACK_SPAN[1] * i_star)
-            stack_vb.append(vb[near])
-            stack_i.append(current[near])
-            window = (vg > v_star - GATE_BELOW) & (vg < v_star + GATE_ABOVE) & (current > 0)
             k = UNITS[tsel]
+            stack_sets.append((k, vb[near], current[near]))
+            window = (vg > v_star - GATE_BELOW) & (vg < v_star + GATE_ABOVE) & (current > 0)
             m7_sets.append((k, vg[window], vd[window], current[window]))
             drains[k] = float(np.interp(v_star, vg, vd)) / (vt * math.log(k))
         if not m7_sets:
             return None
-        n, v0 = fit_stack(np.concatenate(stack_vb), np.concatenate(stack_i), vt)
-        row = {"temp": temp, "n": n, "v0": v0}
+        n, offsets = fit_stacks(stack_sets, vt)
+        row = {"temp": temp, "n": n}
+        for k, v0 in offsets.items():
+            row[f"v0_k{k}"] = v0
         row.update(fit_m7(m7_sets, vt, n7_held))
         for k, value in drains.items():
             row[f"nd_k{k}"] = value
@@ -502,17 +532,17 @@ def fit_core(sweeps):
         return intercept, slope
 
     values["n_0"], values["n_1"] = line("n", per_temp)
-    values["v0_0"], values["v0_1"] = line("v0", per_temp)
     intercept, slope = line("vth7", per_temp)
     values["vth7_0"], values["kappa7"] = intercept, -slope
-    exponent, log_beta = fit_line([math.log((r["temp"] + KELVIN) / (temp0 + KELVIN))
-                                   for r in per_temp],
-                                  [math.log(r["beta7"]) for r in per_temp])
-    values["beta7_0"], values["beta7_exp"] = math.exp(log_beta), exponent
     for k in (3, 12):
         rows = [row for row in per_temp if f"nd_k{k}" in row]
         if len(rows) < 2:
             raise FitError(f"K={k}: {len(rows)} temperatures near its fold")
+        exponent, log_beta = fit_line(
+            [math.log((r["temp"] + KELVIN) / (temp0 + KELVIN)) for r in rows],
+            [math.log(r[f"beta7_k{k}"]) for r in rows])
+        values[f"beta7_k{k}_0"], values[f"beta7_k{k}_exp"] = math.exp(log_beta), exponent
+        values[f"v0_k{k}_0"], values[f"v0_k{k}_1"] = line(f"v0_k{k}", rows)
         values[f"n7_k{k}"] = n7_held[k]
         values[f"nd_k{k}_0"], values[f"nd_k{k}_1"] = line(f"nd_k{k}", rows)
     return values, {"folds": folds, "gaps": gaps, "per_temp": per_temp}
@@ -522,8 +552,9 @@ def refine_folds(values, table, width=4.0):
     """The stack offset and drain-voltage laws moved so that the model's gap
     follows the swept gap near each fold (weighted to within width of it),
     starting from the two-step fit."""
-    names = ["v0_0", "v0_1", "nd_k3_0", "nd_k3_1", "nd_k12_0", "nd_k12_1"]
-    scales = np.array([1e-3, 1e-5, 1e-3, 1e-5, 1e-3, 1e-5])
+    names = ["v0_k3_0", "v0_k3_1", "v0_k12_0", "v0_k12_1",
+             "nd_k3_0", "nd_k3_1", "nd_k12_0", "nd_k12_1"]
+    scales = np.array([1e-3, 1e-5, 1e-3, 1e-5, 1e-3, 1e-5, 1e-3, 1e-5])
     folds = table["folds"]
     points = [(tsel, temp, gap) for tsel in (0, 1)
               for temp, gap in table["gaps"][tsel].items()

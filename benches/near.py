@@ -1,0 +1,194 @@
+"""Whole circuit from power-up a little below and above the open-loop core's DC
+fold, at the corner's supply and one TSEL: OVT after rst_n's release in the cold
+run, and after the first VALID load in the hot run.
+
+Run by signoff as a command bench from the project's root; prints "name = value".
+"""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import fold  # noqa: E402
+import tripsearch as ts  # noqa: E402
+
+TOP = ROOT / "top" / "spelter_trip.spice"
+CYCLE = ts.CLOCK_PERIOD
+# either side of the dc fold; the sampled trip lies above it by the period
+# term, <= 0.5 C by design
+OFFSET_C = 2.5
+RELEASE = 3.3 * CYCLE
+STOP = 1.2e-3
+# ovt and valid leave the same clock edge through their buffers
+AFTER_VALID = 1e-6
+# a period that strays this far from 8 cycles means a flip-flop lost its state
+SLIP_CYCLES = 0.25
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"near: {name} is not set")
+    return value
+
+
+def deck(header, netlist, temp, vdd, tsel):
+    """Circuit and stimulus of benches/whole.sp at temp, with the trace of OVT,
+    VALID, the supply and RESET written to near_trace.txt."""
+    return (
+        "near trip: whole circuit from power-up\n"
+        f".include {header}\n"
+        f".include {netlist}\n"
+        f".include {TOP}\n"
+        f".temp {temp}\n"
+        "* supply ramp, then clock; rst_n released after three cycles\n"
+        f"vdd vdd 0 pwl(0 0 10u {vdd})\n"
+        f"vclk clksrc 0 pulse(0 {vdd} 12u 10n 10n {0.5 * CYCLE - 10e-9:.9e} {CYCLE:.9e})\n"
+        "rclk clksrc clk 10k\n"
+        f"vrst rstsrc 0 pwl(0 0 {RELEASE:.9e} 0 {RELEASE + 10e-9:.9e} {vdd})\n"
+        "rrst rstsrc rst_n 10k\n"
+        f"vtsel tselsrc 0 pwl(0 0 10u {tsel * vdd})\n"
+        "rtsel tselsrc tsel 10k\n"
+        "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip\n"
+        "cov ovt 0 20f\n"
+        "cva valid 0 20f\n"
+        "* the kit's flip-flops lose their state at looser tolerances, and under\n"
+        "* the trapezoidal rule near a decision\n"
+        ".option reltol=1e-5 method=gear\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "save v(ovt) v(valid) v(vdd) v(xtop.reset)\n"
+        f"tran 0.25u {STOP:.6e}\n"
+        "wrdata near_trace.txt v(ovt) v(valid) v(vdd) v(xtop.reset)\n"
+        ".endc\n"
+        ".end\n"
+    )
+
+
+# measures
+
+def read_near_trace(path, stop):
+    """OVT, VALID, the highest supply and RESET against time; the trace must
+    reach stop."""
+    times, (ovt, valid, supply, reset) = ts.read_trace(path, 4)
+    if times[-1] < stop * (1.0 - 1e-6):
+        raise ts.TraceError(f"{path}: trace ends at {times[-1]:.6g} s, before {stop:.6g} s")
+    return times, ovt, valid, float(np.max(supply)), reset
+
+
+def rises(times, values, level):
+    """Upward crossings of level, interpolated."""
+    found = []
+    for k in range(1, len(times)):
+        if values[k - 1] < level <= values[k]:
+            found.append(float(times[k - 1] + (times[k] - times[k - 1])
+                               * (level - values[k - 1]) / (values[k] - values[k - 1])))
+    return found
+
+
+def reset_periods(times, reset, vdd):
+    """Clock cycles between successive RESET rises; at least two periods."""
+    found = rises(times, reset, 0.5 * vdd)
+    if len(found) < 3:
+        raise ts.TraceError(f"RESET rose {len(found)} times, need at least 3")
+    return [(b - a) / CYCLE for a, b in zip(found, found[1:])]
+
+
+def check_periods(times, reset, vdd):
+    """Every period of the sequencer 8 cycles long, else the run is void."""
+    periods = reset_periods(times, reset, vdd)
+    if any(abs(cycles - ts.CYCLES) > SLIP_CYCLES for cycles in periods):
+        shown = ", ".join(f"{cycles:.2f}" for cycles in periods)
+        raise ts.TraceError(f"the sequencer slipped: periods of {shown} cycles")
+
+
+def first_valid_rise(times, valid, vdd):
+    """First rise of VALID through vdd/2, interpolated."""
+    found = rises(times, valid, 0.5 * vdd)
+    if not found:
+        raise ts.TraceError("VALID never rose")
+    return found[0]
+
+
+def window(times, values, start):
+    """Values from start to the end, the first interpolated at start."""
+    if not times[0] <= start < times[-1]:
+        raise ts.TraceError(f"start {start:.6g} s outside the trace "
+                            f"[{times[0]:.6g}, {times[-1]:.6g}]")
+    inside = values[times > start]
+    return np.concatenate([[np.interp(start, times, values)], inside])
+
+
+def cold_ovt_max_frac(times, ovt, valid, vdd, release):
+    """Highest OVT after rst_n's release, over vdd; VALID must have risen, or the
+    run never loaded a decision."""
+    first_valid_rise(times, valid, vdd)
+    return float(np.max(window(times, ovt, release))) / vdd
+
+
+def hot_ovt_min_frac(times, ovt, valid, vdd):
+    """Lowest OVT from AFTER_VALID after VALID's first rise, over vdd."""
+    start = first_valid_rise(times, valid, vdd) + AFTER_VALID
+    return float(np.min(window(times, ovt, start))) / vdd
+
+
+# runs
+
+def simulate(header, netlist, folder, temp, vdd, tsel):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "near.sp").write_text(deck(header, netlist, temp, vdd, tsel))
+    log = ts.run_ngspice("near.sp", folder)
+    if f"Doing analysis at TEMP = {temp:.6f}" not in log:
+        raise ts.SimError(f"{folder}: log does not show the analysis at {temp} C")
+    times, ovt, valid, supply, reset = read_near_trace(folder / "near_trace.txt", STOP)
+    try:
+        check_periods(times, reset, supply)
+    except ts.TraceError as error:
+        raise ts.TraceError(f"{folder}: {error}")
+    return times, ovt, valid, supply
+
+
+def main():
+    header = Path(env("SIGNOFF_HEADER")).resolve()
+    netlist = Path(env("SIGNOFF_NETLIST")).resolve()
+    if not netlist.is_file() or netlist.stat().st_size == 0:
+        raise SystemExit(f"near: netlist {netlist} missing or empty")
+    folder = Path(env("SIGNOFF_DIR")).resolve()
+    vdd = float(env("SIGNOFF_VDD"))
+    tsel = float(env("SIGNOFF_TSEL"))
+    if tsel not in (0.0, 1.0):
+        raise SystemExit(f"near: SIGNOFF_TSEL must be 0 or 1, got {tsel}")
+    tsel = int(tsel)
+    try:
+        fold_c = fold.fold_temperature(header, netlist, tsel, vdd, folder / "fold")
+        cold_c = round(fold_c - OFFSET_C, 2)
+        hot_c = round(fold_c + OFFSET_C, 2)
+        with ThreadPoolExecutor(2) as pool:
+            cold = pool.submit(simulate, header, netlist, folder / "cold", cold_c, vdd, tsel)
+            hot = pool.submit(simulate, header, netlist, folder / "hot", hot_c, vdd, tsel)
+            times, ovt, valid, supply = cold.result()
+            cold_frac = cold_ovt_max_frac(times, ovt, valid, supply, RELEASE)
+            cold_valid = first_valid_rise(times, valid, supply)
+            times, ovt, valid, supply = hot.result()
+            hot_frac = hot_ovt_min_frac(times, ovt, valid, supply)
+            hot_valid = first_valid_rise(times, valid, supply)
+    except (fold.FoldError, ts.SimError, ts.TraceError) as error:
+        print(f"near: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"fold_c = {fold_c:.3f}")
+    print(f"cold_temp_c = {cold_c:.2f}")
+    print(f"hot_temp_c = {hot_c:.2f}")
+    print(f"cold_ovt_max_frac = {cold_frac:.6g}")
+    print(f"hot_ovt_min_frac = {hot_frac:.6g}")
+    print(f"cold_valid_at_us = {1e6 * cold_valid:.2f}")
+    print(f"hot_valid_at_us = {1e6 * hot_valid:.2f}")
+
+
+if __name__ == "__main__":
+    main()
