@@ -17,8 +17,6 @@ import fold  # noqa: E402
 import tripsearch as ts  # noqa: E402
 
 STRESS = re.compile(r"\s+(sa|sb|sd)\s*=\s*[^\s]+", re.IGNORECASE)
-# fold search ranges by tsel, wider than the trip windows
-RANGE = {0: (40.0, 120.0), 1: (60.0, 152.0)}
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\b", re.IGNORECASE)
 
 
@@ -79,8 +77,7 @@ def main():
 
     def find(job):
         tsel, name, path = job
-        return fold.fold_temperature(header, path, tsel, vdd, folder / f"{name}_t{tsel}",
-                                     *RANGE[tsel])
+        return fold.fold_temperature(header, path, tsel, vdd, folder / f"{name}_t{tsel}")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         folds = dict(zip([(tsel, name) for tsel, name, _ in jobs], pool.map(find, jobs)))

@@ -211,10 +211,11 @@ class Blocks:
                 + dut +
                 "cov ovt 0 20f\ncva valid 0 20f\n"
                 "* the kit's flip-flops lose their state at looser tolerances, and under the\n"
-                "* trapezoidal rule even at this one (a flop changed on a falling clock edge)\n"
+                "* trapezoidal rule even at this one (a flop changed on a falling clock edge);\n"
+                "* gear alone still let one slip at ff_hot, a 100 ns maximum step held it\n"
                 ".option reltol=1e-5 method=gear\n"
                 ".control\nset num_threads=1\nsave v(valid) i(vdd)\n"
-                f"tran 0.25u {WHOLE_STOP:.6e}\n"
+                f"tran 0.25u {WHOLE_STOP:.6e} 0 100n\n"
                 "wrdata supply.txt v(valid) i(vdd)\n"
                 ".endc\n")
         name = f"logic_t{tsel}" if logic else f"whole_t{tsel}"
@@ -422,8 +423,8 @@ def read_figure(text, name):
 
 # the bench
 
-def parallel(jobs):
-    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+def parallel(jobs, workers=THREADS):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
 
@@ -521,9 +522,10 @@ def main():
     # supply current at the corner's own temperature: the model with the
     # logic's constant against the whole circuit
     temp = float(env("SIGNOFF_TEMP"))
+    # the three long transients run together: only the typical corner has them
     logic, *wholes = parallel([lambda: blocks.supply_deck(0, logic=True),
                                lambda: blocks.supply_deck(0, logic=False),
-                               lambda: blocks.supply_deck(1, logic=False)])
+                               lambda: blocks.supply_deck(1, logic=False)], workers=3)
     params.values["i_logic"] = logic
     print(f"i_logic = {logic:.6g}")
     model = Model(folder / "model_supply", params)

@@ -24,7 +24,7 @@ CYCLE = ts.CLOCK_PERIOD
 # term, <= 0.5 C by design
 OFFSET_C = 2.5
 RELEASE = 3.3 * CYCLE
-STOP = 1.2e-3
+STOP = 1.0e-3
 # ovt and valid leave the same clock edge through their buffers
 AFTER_VALID = 1e-6
 # a period that strays this far from 8 cycles means a flip-flop lost its state
@@ -59,12 +59,13 @@ def deck(header, netlist, temp, vdd, tsel):
         "cov ovt 0 20f\n"
         "cva valid 0 20f\n"
         "* the kit's flip-flops lose their state at looser tolerances, and under\n"
-        "* the trapezoidal rule near a decision\n"
+        "* the trapezoidal rule near a decision; gear alone still let one slip at\n"
+        "* ff_hot, a 100 ns maximum step held it\n"
         ".option reltol=1e-5 method=gear\n"
         ".control\n"
         "set num_threads=1\n"
         "save v(ovt) v(valid) v(vdd) v(xtop.reset)\n"
-        f"tran 0.25u {STOP:.6e}\n"
+        f"tran 0.25u {STOP:.6e} 0 100n\n"
         "wrdata near_trace.txt v(ovt) v(valid) v(vdd) v(xtop.reset)\n"
         ".endc\n"
         ".end\n"

@@ -17,12 +17,13 @@ cov ovt 0 20f
 cva valid 0 20f
 
 * the kit's flip-flops lose their state at looser tolerances, and under the
-* trapezoidal rule even at this one (a flop changed on a falling clock edge)
+* trapezoidal rule even at this one (a flop changed on a falling clock edge);
+* gear alone still let one slip at ff_hot, a 100 ns maximum step held it
 .option reltol=1e-5 method=gear
 
 .control
 save v(ovt) v(valid) v(vdd) v(xtop.vh)
-tran 0.25u 1m uic
+tran 0.25u 1m 0 100n uic
 let half = vecmax(v(vdd)) / 2
 meas tran tv when v(valid)=$&half rise=1
 let t_rel = 3.3 * 30.517578125e-6

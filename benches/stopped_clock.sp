@@ -40,12 +40,13 @@ cov ovt 0 20f
 cva valid 0 20f
 
 * the kit's flip-flops lose their state at looser tolerances, and under the
-* trapezoidal rule even at this one (a flop changed on a falling clock edge)
+* trapezoidal rule even at this one (a flop changed on a falling clock edge);
+* gear alone still let one slip at ff_hot, a 100 ns maximum step held it
 .option reltol=1e-5 method=gear
 
 .control
 save v(clk) v(ovt) v(valid) v(vdd) i(vdd) v(xtop.reset) v(xtop.sample) v(xtop.vb) v(xtop.vh)
-tran 0.25u $&t_end
+tran 0.25u $&t_end 0 100n
 wrdata stopped_trace.txt v(clk) v(xtop.reset) v(xtop.sample) v(xtop.vb) v(xtop.vh) v(ovt) v(valid) i(vdd)
 let vs = vecmax(v(vdd))
 let half = vs / 2

@@ -17,23 +17,25 @@ cov ovt 0 20f
 cva valid 0 20f
 
 * the kit's flip-flops lose their state at looser tolerances, and under the
-* trapezoidal rule even at this one (a flop changed on a falling clock edge)
+* trapezoidal rule even at this one (a flop changed on a falling clock edge);
+* gear alone still let one slip at ff_hot, a 100 ns maximum step held it
 .option reltol=1e-5 method=gear
 
 .control
 save v(ovt) v(valid) v(vdd) i(vdd) v(xtop.reset) v(xtop.vb) v(xtop.vh)
-tran 0.25u 1.2m
+tran 0.25u 0.95m 0 100n
 wrdata ovt_trace.txt v(ovt) v(valid) v(xtop.vb) v(xtop.vh)
 let half = vecmax(v(vdd)) / 2
 meas tran tv when v(valid)=$&half rise=1
 let t_rel = 3.3 * 30.517578125e-6
-let t_settle = tv + 16 * 30.517578125e-6
-let t_end = tv + 24 * 30.517578125e-6
-meas tran ovtmax max v(ovt) from=$&t_rel to=1.2m
+* power over the second period after the first load
+let t_settle = tv + 8 * 30.517578125e-6
+let t_end = tv + 16 * 30.517578125e-6
+meas tran ovtmax max v(ovt) from=$&t_rel to=0.95m
 * ovt and valid leave the same clock edge through their buffers: the lowest
 * ovt is taken from 1 us after valid rises
 let t_load = tv + 1u
-meas tran ovtmin min v(ovt) from=$&t_load to=1.2m
+meas tran ovtmin min v(ovt) from=$&t_load to=0.95m
 meas tran iavg avg i(vdd) from=$&t_settle to=$&t_end
 meas tran treset when v(xtop.reset)=$&half rise=3
 let t_rend = treset + 30.517578125e-6

@@ -67,7 +67,7 @@ First round
        1c94a60): M1 and M2 1.48 C/mV at TSEL=0, M5 1.11, M6 0.60, M3 0.42,
        M7 0.41, M4 and the comparator's input under 0.01; with the kit's
        mismatch figures this sums to 1.91 C (TSEL=0) and 1.71 C (TSEL=1),
-       M7 now giving 0.90 and 1.03 C of it (see T2).
+       M7 now giving 0.90 and 1.03 C of it (see C2).
    * - R6
      - Vds of M4 at ss_cold, 1.62 V, -20 C left under 4kT/q.
      - serious
@@ -280,7 +280,7 @@ node, start-up, headroom, power, the loop and the layout's DRC and LVS.
      - Severity
      - Fix
      - Test or run
-   * - T1
+   * - C1
      - Power at tt, 27 C, TSEL=1 rises from 0.88 to 1.35 uW and the mean
        current to 0.75 uA, over the plan's 0.7 uA total; a clock stopped in
        cycle 0 now draws 1.34 uA at tt.
@@ -289,7 +289,7 @@ node, start-up, headroom, power, the loop and the layout's DRC and LVS.
        stopped-clock currents were measured again.
      - power row (``whole``); ``make stopped-clock``; the datasheet's
        figures.
-   * - T2
+   * - C2
      - M7 at 0.5 x 10 um is 5 um2, under the plan's 10 um2 and 20 um rule
        (R5); its threshold sigma is 2.2 mV and it adds 0.90 C (TSEL=0) and
        1.03 C (TSEL=1) to the trip sigma.
@@ -299,7 +299,7 @@ node, start-up, headroom, power, the loop and the layout's DRC and LVS.
        the gate and undo part of the faster collapse.
      - sigma rows (``trip_mc``, 30 samples, core extracted);
        ``make r5-sensitivity``.
-   * - T3
+   * - C3
      - The drop of VB as SAMPLE opens was recorded as 35 to 41 mV; at
        ss_cold the clear device's gate charge first pulls VH to -109 mV and
        VB drops 47 mV. It is the same every period, and the trip moves by
@@ -310,7 +310,7 @@ node, start-up, headroom, power, the loop and the layout's DRC and LVS.
      - The figures at ss_cold come from a whole-circuit deck of that
        review, which the project does not keep; ``make r10-kick`` gives the
        drop at tt and fs_cold (17 to 40 mV); the trip rows.
-   * - T4
+   * - C4
      - The hold cell's comment said the clear device leaks only toward a
        low VH; at 125 C it adds 1 to 2 mV of downward droop between 0.2 and
        0.6 V before the load.

@@ -113,6 +113,44 @@ Trip decisions not settled in three loads
   took two periods to wash out. Fix: each probe now reads four loads, and an
   unsettled probe runs once more with seven before the search fails.
 
+Fold 18 C high with the drawn diffusion lengths
+  With every finger of the first drawing on its own island (SA = SB =
+  0.29 um), the kit's stress terms (saref 3 um, kvth0 about 1e-8) raise a
+  25 x 1 um NMOS threshold by about 20 mV, while the 10 um long M7 moves by
+  0.9 mV. M3 and M5 no longer track M7, and the DC fold at tt moved from
+  74-76 C to 92-94 C (TSEL=0). No bench had shown it, because the
+  extraction carried no sa/sb. Fix: every active finger of M1 to M7 sits
+  between abutted 2.42 um dummies, so each outer gate edge is 3.0 um from
+  the diffusion end, and every simulated netlist carries sa and sb as drawn
+  (``tools/lodnet.py``). A long run of shared fingers would not do: its inner
+  fingers see no stress at all, about 5.7 mV under the reference, which
+  moves the fold by about 5 C. Islands of one or two fingers keep the shift
+  within the lod_shift rows.
+
+TSEL=1 current twice that of TSEL=0
+  With K = 12 made of nine more M6 units, the core's fold current went with
+  ln K and the IP drew 1.35 uW at TSEL=1. A longer M7 alone at TSEL=1 would
+  lower the trip (the trip is set by the fold current through the stack's
+  Vgs), and K would have to rise to about 144 to restore it. Fix: K = 12 is
+  made by switching three of M5's four units off, so M5's Vgs rises with
+  the density, and M7's second segment (MS7 bypasses it at TSEL=0) halves
+  the fold current back to about that of TSEL=0. Both trips and the step
+  are kept by M3's width and M7B's length.
+
+Dummies adding gate capacitance to VB
+  The first redraw shorted each dummy to the column it shares, so M3's
+  drain-side dummies put about 0.21 pF of gate on VB, which slows the
+  collapse near the fold. Fix: M3 as one pair with VB in the middle, so
+  both of its dummies sit on VA.
+
+TSEL=1 trip 1.6 C high after extraction
+  With M7B at 9.75 um the extracted core's rising trip at tt and 1.98 V was
+  101.64 C, outside the 1.5 C about 100 C. Cause: the centring was done on
+  DC folds of the schematic run outside signoff; in signoff's run of the
+  extracted core the TSEL=1 fold lay 1.4 C higher (100.41 against 99.03 C
+  at tt), the TSEL=0 fold within 0.2 C. Fix: M7B at 10.4 um, checked on the
+  extracted core in signoff's own runs.
+
 Layout
 ------
 
@@ -135,6 +173,16 @@ Latch-up spacing in the M5/M6 row
   from a p-tap, and Magic's DRC flagged 34 LU.2 errors. Cause: the only taps
   were in the ring, and row b sits between that row and the ring's top.
   Fix: a p-tap strip across the ring between the row's gate bus and row b.
+
+Labels off their wires
+  In an intermediate drawing the VA and V7 labels sat on metal that reached
+  no device, so the extraction named those nets after Magic's node names and
+  the labels stood on floating metal. Fix: both moved onto their wires;
+  ``tools/lodnet.py`` now fails on a label whose metal reaches no device.
+
+Risers at the TSEL inverter's NMOS
+  MIN's two columns are 0.44 um apart, too close for two metal-3 risers.
+  Fix: its VSS column goes to the p ring on metal 1.
 
 Review runs
 -----------
@@ -282,3 +330,16 @@ Effective node capacitance for K = 12
   into the one state of the model, so it is well above VB's own
   capacitance.
 
+Fold finder on a ripple
+  The first DC fold finder took the first maximum of VB - VG walking down
+  from the top of a 1 mV sweep, and found a numerical ripple near 0.80 V
+  with the gap at -57 mV, so it reported no crossing. Fix: a 5 mV sweep
+  brackets the fold, and the fine sweeps span 50 mV either side of it,
+  taking the largest gap in that window.
+
+Stack offset for each K
+  With K = 12 made by switching M5 units off, one stack law for both K put
+  the TSEL=1 fold below the TSEL=0 fold in the model. Cause: M5 runs at
+  four times the density at K = 12, which raises the stack's offset by about
+  n VT ln 4. Fix: the stack's offset v0 and M7's beta are fitted for each K
+  (beta7_k12 / beta7_k3 = 0.50 at tt, as M7's doubled length gives).

@@ -80,7 +80,7 @@ def test_deck_sets_its_temperature_after_the_header():
     assert lines.index(".include /h.spice") < lines.index(".temp 72.31")
     assert ".option reltol=1e-5 method=gear" in lines
     assert "vtsel tselsrc 0 pwl(0 0 10u 1.98)" in lines
-    assert "tran 0.25u 1.200000e-03" in lines
+    assert "tran 0.25u 1.000000e-03 0 100n" in lines
     assert "wrdata near_trace.txt v(ovt) v(valid) v(vdd) v(xtop.reset)" in lines
 
 

@@ -23,10 +23,12 @@ COARSE_STEP = 4.0
 FINE_STEP = 0.25
 GATE_TOP = 0.95
 GATE_BOTTOM = 0.30
-COARSE_GATE_STEP = 0.005
+COARSE_GATE_STEP = 0.01
 FINE_GATE_STEP = 0.002
 # the fine sweeps span this much either side of the coarse fold's gate voltage
 FINE_GATE_SPAN = 0.05
+# search ranges by tsel, wider than the trip windows
+RANGES = {0: (40.0, 120.0), 1: (60.0, 152.0)}
 
 
 class FoldError(Exception):
@@ -106,8 +108,11 @@ def crossing(temps, values):
     return None
 
 
-def fold_temperature(header, netlist, tsel, vdd, folder, lo=20.0, hi=160.0):
-    """Fold temperature in C, to about 0.01 C."""
+def fold_temperature(header, netlist, tsel, vdd, folder, lo=None, hi=None):
+    """Fold temperature in C, to about 0.01 C, searched over RANGES[tsel] unless
+    lo and hi are given."""
+    if lo is None or hi is None:
+        lo, hi = RANGES[tsel]
     if hi <= lo:
         raise FoldError(f"empty range {lo} to {hi} C")
     count = int(round((hi - lo) / COARSE_STEP)) + 1
@@ -142,8 +147,8 @@ def main():
     parser.add_argument("--tsel", type=int, choices=(0, 1), nargs="+", default=[0, 1])
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--folder", type=Path, default=Path("build/fold"))
-    parser.add_argument("--lo", type=float, default=20.0)
-    parser.add_argument("--hi", type=float, default=160.0)
+    parser.add_argument("--lo", type=float)
+    parser.add_argument("--hi", type=float)
     args = parser.parse_args()
     for tsel in args.tsel:
         temp = fold_temperature(Path(args.header).resolve(), Path(args.netlist).resolve(),
