@@ -75,9 +75,9 @@ plots: build
 	$(PYTHON) tools/plot_whole.py $(WHOLE_RUNS)/tt_temp_40_tsel_0 \
 	  $(WHOLE_RUNS)/tt_temp_125_tsel_1 -o doc/whole_tt.png
 
-# datasheet pictures, run by CI after the sign-off. Trips by corner from the last signoff run's
-# report; supply current against temperature at tt, 16 whole-circuit transients
-# (about 15 CPU-minutes); the whole-circuit traces from two of those runs
+# datasheet pictures, outside CI. Trips by corner from a signoff run's report
+# (DATASHEET_REPORT); supply current against temperature at tt, 16 whole-circuit
+# transients (about 90 CPU-minutes); the whole-circuit traces from two of those runs
 .PHONY: datasheet
 DATASHEET_JOBS ?= 2
 DATASHEET_OUT := build/datasheet

@@ -303,7 +303,9 @@ def main():
             front = Bench(prefix=f"front{tsel}_")
             whole = Bench(whole=True, prefix=f"whole{tsel}_")
             guess = front.rising(vdd, tsel, *WINDOW[tsel])
-            rise = whole.rising(vdd, tsel, guess - 1.5, guess + 1.5, 3.0)
+            # the whole circuit's trip lay within 0.3 C of the front end's at tt; a
+            # miss widens the bracket
+            rise = whole.rising(vdd, tsel, guess - 0.75, guess + 0.75, 3.0)
             return guess, rise, front.count + whole.count
 
         with ThreadPoolExecutor(max_workers=2) as pool:

@@ -241,8 +241,9 @@ the trip, with leakage at 125 C, and with the clock stopped.
        twice the fold current. The margin at TSEL=0 is now 30.8 to 70.2 mV
        over the corners and both supply ends (0.4 to 35.6 mV on the first
        cut), worst at fs_cold, 1.98 V, where the threshold follows the
-       supply. The 50 mV aim is still missed. Open
-       (``d3_comparator_margin``).
+       supply. After the core's redraw (L2) it is 29.9 to 64.6 mV at TSEL=0
+       and 33.1 to 119.0 mV at TSEL=1, least at fs_cold, 1.98 V. The 50 mV
+       aim is still missed. Open (``d3_comparator_margin``).
      - ``make d3-fall-mc`` (falling trip over 30 samples at fs_cold, both
        TSEL; the margin at every corner and both supply ends). On commit
        1c94a60 the falling trip of every sample lies within 0.055 C of its
@@ -330,3 +331,141 @@ threshold at the load at every corner; VB loses 13 to 34 pA to the clear at
 125 C; start-up holds at ss_cold and fs_cold; headroom 74.3 mV at ss_cold
 and at least 55.85 mV 1 C below the trips; the loop's return-ratio peak is
 0.486 to 0.529 against 0.7; DRC and LVS pass on the redrawn core.
+
+Review of the signed-off design and of the trim plan
+----------------------------------------------------
+
+The design signed off at commit cc0b6bd was run again near the trip at ff_hot
+with the whole circuit, its drawn core was extracted with each device's
+diffusion lengths measured and simulated with sa/sb, and M3's width was
+stepped on the schematic for the trim plan. The plan was then changed: the core
+redrawn in continuous diffusion, K switched on the M5 side, M7 lengthened with
+TSEL=1, the trips centred, and gear in every deck that runs the sequencer. The
+trim and the hysteresis mode (T2, T3, T6 to T8) are the next step and stand in
+``signoff/pending`` under ``trim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D5
+     - Whole circuit at ff_hot, 1.98 V, TSEL=0, 72.5 and 73.5 C, below the
+       trip: a RESET flip-flop changed on a falling CLK edge and OVT read 1
+       with VALID high.
+     - serious
+     - ``method=gear`` in every deck that runs the synthesised sequencer, and
+       a 100 ns maximum step: gear alone still let the state flip-flop slip
+       to seven-cycle periods at 75.02 C (``doc/failures.rst``).
+     - near_cold and near_hot rows: the whole circuit 2.5 C either side of
+       the DC fold at every corner and both TSEL, each run void unless every
+       sequencer period is eight cycles. The 73.5 C case read 1.00001 of VDD
+       without gear and 1.6e-5 with it (README, design review runs).
+   * - D6
+     - The model's ``break`` is rejected by the distribution's Icarus 12.
+     - minor
+     - Plain loops with a flag.
+     - ``tests/test_model.py`` compiles and runs the model with the Icarus
+       on PATH (13) and ``/usr/bin``'s (12), and fails if the latter is
+       missing; ``.ci/run`` installs it then.
+   * - L1
+     - Every finger was its own diffusion island (SA = SB = 0.29 um) and no
+       bench carried sa/sb: with them the DC fold at tt moved from about
+       75 C to 92-94 C (TSEL=0).
+     - serious
+     - Every active finger of M1 to M7 between abutted 2.42 um dummies, each
+       outer gate edge 3.0 um from the diffusion's end, in groups of one or
+       two fingers. sa, sb and sd in the schematic; the extraction that every
+       bench simulates carries sa and sb measured on the GDS
+       (``tools/lodnet.py``).
+     - lod_shift_t0/t1 rows at every corner (0.449 to 0.594 C in the CI run);
+       every trip row on the netlist with sa/sb.
+   * - L2
+     - Row a's islands put 174 um2 of drain on VC; at 125 C the collapsed VB
+       rested at 0.39 V (tt) and 0.35 V (ff) on their leakage.
+     - serious
+     - Shared drains: VC between M6's fingers, VA between M5's, VB between
+       M3's; K = 12 no longer needs nine more M6 units, so M6 is 150 um in
+       all. VC now carries 27.6 um2 of drawn diffusion.
+     - D3 rerun (README, design review runs); VB during SAMPLE at 125 C in the CI
+       run's whole bench: 195 to 319 mV at TSEL=0 and 296 to 444 mV at
+       TSEL=1 over the corners (257 mV at tt, TSEL=0, against 0.39 V on the
+       earlier core).
+   * - L3
+     - M5's two fingers sat at the row's centre, M6's units out to its ends:
+       a bowl gradient does not cancel.
+     - minor
+     - M5's eight fingers in four pairs spread over both rows of the 2 x 8
+       array, point symmetric with M6.
+     - The layout script computes the centroids of M5A, M5 and M6 and stops
+       unless all three lie at the array's centre (0.000 um in the build).
+   * - L4
+     - M3's and M4's end fingers faced open field.
+     - minor
+     - Every island ends in a dummy on both sides.
+     - ``make layout``; signoff's DRC and LVS (ctscore).
+   * - L5
+     - The script copied the generator's geometry as constants and reused
+       names.
+     - minor
+     - The script reads the end diffusion and column width from a generated
+       probe device and checks every placed device against them.
+     - ``make layout``.
+   * - T1
+     - With the default step of 22.2 to 24.5 C, a trim to 75 C at TSEL=0
+       would leave TSEL=1 at 96 to 98 C.
+     - serious
+     - Trips centred at tt on 75 and 100 C (M3 45.5 um, M7B 10.4 um); the
+       step is now 23.12 to 26.88 C over the corners and
+       25.00 C at tt.
+     - trip rows at every corner and both supply ends (CI: 74.77 / 75.23 and 99.77 / 100.23 C at tt,
+       65.86 to 84.61 and 88.98 to 111.48 C over the corners);
+       trimmed_t1 rows come with the trim.
+   * - T2
+     - A width trim linear in the code cannot keep the steps under 1.5 C.
+     - serious
+     - Not yet: the trim step (geometric law on M3's width).
+     - trim_down, trim_up, trim_step rows; pending ``trim``.
+   * - T3
+     - With HYST=1 a TSEL change inherits the lower trip.
+     - serious
+     - Not yet: the trim step (flag cleared on any change).
+     - sequencer bench; pending ``trim``.
+   * - T4
+     - TSEL=1 drew 1.35 uW at 27 C, 563 nA of it the core's on-state at
+       K = 12.
+     - serious
+     - K = 12 made by switching three of M5's four units off, with M7
+       twice as long at TSEL=1, so the fold current stays near that of
+       TSEL=0; the reset limiter as three long devices in series (the
+       RESET cycle draws 770 / 762 nA at tt against 1344 / 1679 nA).
+     - power_t0 and power_t1 rows (CI: 0.549 / 0.676 uW against 0.6 and 0.9 uW).
+   * - T5
+     - Gear, the near rows and the trim benches would take CI to 39 to
+       43 minutes.
+     - serious
+     - The near rows take their temperatures from the DC fold; the fold
+       search is a coarse grid and one fine window; the whole deck stops at
+       0.95 ms; the datasheet's current sweep left CI.
+     - CI wall time in the README: over 95 minutes for the run of commit
+       8e4b3d1, far over the 45; open (``ci_time``).
+   * - T6
+     - HYST as a code offset clamps below code 5.
+     - minor
+     - Not yet: the trim step.
+     - hyst_mode rows; pending ``trim``.
+   * - T7
+     - One insertion at 75 C gives a full step of error.
+     - minor
+     - Not yet: the trim step.
+     - trimmed rows; pending ``trim``.
+   * - T8
+     - The trip search's 0.47 C grid cannot judge a trim step.
+     - minor
+     - ``tools/fold.py`` finds the DC fold by interpolation between sweeps
+       0.25 C apart; the step rows come with the trim.
+     - trim_step row; pending ``trim``.

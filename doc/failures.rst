@@ -267,6 +267,15 @@ Flip-flops losing their state in ngspice
   Cause: the simulator, not the circuit. Fix: every deck that simulates the
   synthesised sequencer sets reltol = 1e-5, at about five times the CPU time.
 
+Slip under gear at ff_hot
+  With ``method=gear`` and reltol 1e-5, the whole circuit at ff_hot, TSEL=0,
+  75.02 C ran every sequencer period in seven cycles: the state flip-flop
+  changed on a falling clock edge. A 200 ns maximum step did not hold it; a
+  100 ns maximum step did, at about the CPU of gear alone there (and 1.5
+  times the trapezoidal rule's at tt). Fix: every deck that runs the
+  synthesised sequencer takes gear and a 100 ns maximum step, and the
+  ``near`` bench voids any run whose periods are not eight cycles.
+
 Clock race at ff_hot
   In the first whole-circuit sign-off run at ff_hot, RESET came twice within
   four cycles after release and VALID rose four cycles late. Cause: CLK

@@ -2,15 +2,17 @@
 
 spelter_trip is an over-temperature switch for a SKY130 microcontroller. Its output
 OVT rises when the die passes a trip temperature of nominally 75 C (TSEL=0) or 100 C
-(TSEL=1), and the whole block draws at most 1.35 uW at 1.8 V and 27 C. It
+(TSEL=1), and the whole block draws 0.549 uW (TSEL=0) and 0.676 uW (TSEL=1) at 1.8 V
+and 27 C. It
 runs from 1.62 to 1.98 V over -20 to 125 C on a 32.768 kHz clock, and is built from the
 kit's 1.8 V devices and its standard cells. All figures are before trim.
 
 The trip is set by a critical-temperature switch: a beta-multiplier self-bias loop
 whose resistor is a long NMOS (M7) in its linear region. As the die heats, M7 moves
 from strong towards weak inversion and the loop's on-state folds away at a temperature
-set by the ratio K of M6 to M5, which TSEL selects from unit devices (K = 3 or 12).
-Above that temperature the core collapses to a near-zero current. The core is reset,
+set by the ratio K of M6 to M5, which TSEL selects from unit devices (K = 3 or 12: with
+TSEL=1 three of M5's four units are switched off, and M7 is twice as long, so the core
+draws about the same current at either trip). Above that temperature the core collapses to a near-zero current. The core is reset,
 sampled and compared once in every eight clock cycles, so it carries no hysteresis from
 one period to the next.
 
@@ -52,14 +54,18 @@ cycle, and OVT is 0 while VALID is 0.
 - TSEL latency. TSEL is registered at the start of each period, so OVT may reflect the
   old TSEL for up to 16.5 clock cycles (504 us) after TSEL changes. Firmware must wait
   that long before it acts on OVT for the new selection. In the whole circuit at 90 C
-  (tt, core extracted, TSEL stepped in cycle 3 each way, `make tsel-step`, commit
-  1c94a60) the new OVT came 13.25 cycles after the step.
+  (tt, core extracted, TSEL stepped in cycle 3 each way, `make tsel-step`, on the core
+  of commit 1c94a60, before its redraw, and not repeated since) the new OVT came 13.25
+  cycles after the step; the latency is set by the sequencer, which has not changed.
 - Recovery. From a collapsed core (VB at 0 V) OVT reads low within 15.5 cycles, under
   two periods, at every corner.
 - Clock. CLK must not stop while RST_N is high. If it does, the circuit draws the
-  currents below (`make stopped-clock`, commit 1c94a60: whole circuit, core extracted,
-  TSEL=0, CLK held low or high for 16 cycles, then restarted). OVT and VALID held their
-  values in all twelve runs, and every OVT load after the restart was correct.
+  currents below (`make stopped-clock` on the core of commit 1c94a60, before its
+  redraw: whole circuit, core extracted, TSEL=0, CLK held low or high for 16 cycles,
+  then restarted). OVT and VALID held their values in all twelve runs, and every OVT
+  load after the restart was correct. These runs have not been repeated on the present
+  core, whose reset limiter draws less (0.77 uA in a RESET cycle at tt against
+  1.34 uA), so the figures for a stop in cycle 0 are high for it.
 
   | CLK stopped in | tt, 27 C, 1.8 V | ff_hot, 125 C, 1.98 V |
   |---|---|---|
@@ -72,64 +78,65 @@ cycle, and OVT is 0 while VALID is 0.
 
 ## Electrical characteristics
 
-Figures are from the CI run of commit aac9184 (`.ci/run` on a clean clone), unless
+Figures are from the CI run of commit 8e4b3d1 (`.ci/run` on a clean clone), unless
 a row names another run. The core (ctscore) is its drawn layout, extracted with
-capacitance only, and the kit's cells of the front end and the top level are their own
-layouts, extracted; the sample-and-hold and the comparator are simulated from their
-schematics with estimated wire loads, and the sequencer as the kit's cell SPICE. Min and
-max are taken over the five corners (tt 27 C 1.8 V, ss_cold -20 C 1.62 V, ff_hot 125 C
-1.98 V, fs_cold -20 C 1.62 V, sf_hot 125 C 1.98 V, the trip searches setting their own
-temperature and both supply ends), typ is tt; where typ holds two figures for the
-trips they are at 1.62 V / 1.98 V. The comparator margin comes from
-`benches/review_core.toml` (`make d3-fall-mc`, commit 1c94a60, the same circuits); the
-power at 40 C and 125 C and the RESET-cycle current from the `whole` bench of the CI
-run.
+capacitance only and with each finger's sa and sb, and the kit's cells of the front end
+and the top level are their own layouts, extracted; the sample-and-hold and the
+comparator are simulated from their schematics with estimated wire loads, and the
+sequencer as the kit's cell SPICE. Min and max are taken over the five corners (tt
+27 C 1.8 V, ss_cold -20 C 1.62 V, ff_hot 125 C 1.98 V, fs_cold -20 C 1.62 V, sf_hot
+125 C 1.98 V, the trip searches setting their own temperature and both supply ends),
+typ is tt; where typ holds two figures for the trips they are at 1.62 V / 1.98 V. The
+comparator margin comes from `benches/review_core.toml` on the redrawn core before its
+last centring (M7B at 9.75 um, the TSEL=1 trips 1.4 C higher); the power at 40 C and
+125 C and the RESET-cycle current from the `whole` bench of the CI run.
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| rising trip, TSEL=0 | five corners, 1.62 and 1.98 V | 67.27 | 76.17 / 76.64 | 86.02 | C |
-| rising trip, TSEL=1 | five corners, 1.62 and 1.98 V | 88.52 | 98.36 / 99.30 | 110.55 | C |
-| TSEL step (TSEL=1 less TSEL=0) | five corners, 1.62 and 1.98 V | 21.25 | 22.19 / 22.66 | 24.53 | C |
+| rising trip, TSEL=0 | five corners, 1.62 and 1.98 V | 65.86 | 74.77 / 75.23 | 84.61 | C |
+| rising trip, TSEL=1 | five corners, 1.62 and 1.98 V | 88.98 | 99.77 / 100.23 | 111.48 | C |
+| TSEL step (TSEL=1 less TSEL=0) | five corners, 1.62 and 1.98 V | 23.12 | 25.00 / 25.00 | 26.88 | C |
 | falling trip from the rising trip, each TSEL | five corners, 1.62 and 1.98 V | 0.09 | 0.09 to 0.22 | 0.22 | C |
 | recovery from VB = 0, 5 C below the trip | five corners, 1.62 and 1.98 V | | 1.938 | 1.938 | periods |
-| trip shift from 1.62 to 1.98 V, TSEL=0 / TSEL=1 | tt | | 0.47 / 0.94 | | C |
-| trip sigma, 30 mismatch samples, TSEL=0 / TSEL=1 | tt | | 2.14 / 1.93 | | C |
-| whole-circuit rising trip, TSEL=0 / TSEL=1 | tt, 1.8 V | | 76.45 / 99.02 | | C |
-| supply power, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.683 / 1.347 | 2 (limit) | uW |
-| supply power, TSEL=0 / TSEL=1 | 40 C, 1.62 to 1.98 V, five corners | 0.438 / 0.934 | 0.626 / 1.234 | 0.878 / 1.610 | uW |
-| supply power, TSEL=0 / TSEL=1 | 125 C, 1.62 to 1.98 V, five corners | 0.208 / 0.240 | 0.319 / 0.361 | 0.540 / 0.591 | uW |
-| mean supply current in the RESET cycle, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 1344 / 1679 | | nA |
-| OVT below the trip (40 C), highest after RST_N release | five corners | | | 1.60e-5 | of VDD |
+| trip shift from 1.62 to 1.98 V, TSEL=0 / TSEL=1 | tt | | 0.47 / 0.47 | | C |
+| trip sigma, 30 mismatch samples, TSEL=0 / TSEL=1 | tt | | 1.70 / 1.30 | | C |
+| whole-circuit rising trip, TSEL=0 / TSEL=1 | tt, 1.8 V | | 75.05 / 99.95 | | C |
+| supply power, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.549 / 0.676 | 2 (limit) | uW |
+| supply power, TSEL=0 / TSEL=1 | 40 C, 1.62 to 1.98 V, five corners | 0.365 / 0.471 | 0.492 / 0.619 | 0.657 / 0.808 | uW |
+| supply power, TSEL=0 / TSEL=1 | 125 C, 1.62 to 1.98 V, five corners | 0.095 / 0.117 | 0.151 / 0.183 | 0.295 / 0.377 | uW |
+| mean supply current in the RESET cycle, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 770 / 762 | | nA |
+| OVT below the trip (40 C), highest after RST_N release | five corners | | | 1.52e-5 | of VDD |
 | OVT above the trip (125 C), lowest after VALID | five corners | 0.99999 | | | of VDD |
+| OVT 2.5 C below the core's DC fold, highest after RST_N release, each TSEL | five corners | | | 1.69e-5 | of VDD |
+| OVT 2.5 C above the core's DC fold, lowest after VALID, each TSEL | five corners | 0.99999 | | | of VDD |
 | start-up from all nodes at 0 V: held VB, first period over third | -20 C, 1.62 V, five corners | 1.000 | | | |
-| self-bias loop: peak return ratio | 40 C, TSEL=0, five corners | 0.486 | 0.506 | 0.529 | |
-| cascode headroom, least Vds - 4kT/q, on-state | ss_cold | 74.3 | | | mV |
-| headroom 1 C below the trip, TSEL=0 / TSEL=1 | five corners, 1.62 and 1.98 V | 91.1 / 55.9 | | | mV |
-| model's trip less the transistors', TSEL=0 / TSEL=1 | five corners | | 0.00 / 0.00 | 0.00 / 0.47 | C |
-| model's supply current over the whole circuit's, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.944 / 0.949 | | |
-| comparator rising threshold under the on-state VB, 0.5 C below the trip, TSEL=0 / TSEL=1 | five corners, 1.62 and 1.98 V | 30.8 / 81.4 | 51.1 / 142.3 (1.62 V) | | mV |
+| self-bias loop: peak return ratio | 40 C, TSEL=0, five corners | 0.305 | 0.343 | 0.396 | |
+| cascode headroom, least Vds - 4kT/q, on-state | ss_cold | 82.1 | | | mV |
+| headroom 1 C below the trip, TSEL=0 / TSEL=1 | five corners, 1.62 and 1.98 V | 86.6 / 69.8 | | | mV |
+| DC fold with sa/sb less the fold without, TSEL=0 / TSEL=1 | five corners | | 0.454 / 0.526 | 0.464 / 0.594 | C |
+| model's trip less the transistors', TSEL=0 / TSEL=1 | five corners | | 0.00 / 0.00 | 0.47 / 0.47 | C |
+| model's supply current over the whole circuit's, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.926 / 1.045 | | |
+| comparator rising threshold under the on-state VB, 0.5 C below the trip, TSEL=0 / TSEL=1 | five corners, 1.62 and 1.98 V | 29.9 / 33.1 | 46.0 / 82.6 (1.62 V) | | mV |
 | sequencer setup slack, slow / fast Liberty, 5 % derate | routed, 32.768 kHz | 13731.5 / 13732.4 | | | ns |
 | sequencer hold slack, slow / fast Liberty, 5 % derate | routed | 0.695 / 0.229 | | | ns |
 
 ## Curves
 
 Rising and falling trips by corner and supply, both TSEL, from the trip bench of the
-CI run of commit aac9184 (`tools/plot_trips.py`); the lower panel gives the falling
-trip less the rising one:
+CI run of commit 8e4b3d1 (`tools/plot_trips.py`); the lower panel gives the falling trip
+less the rising one:
 
 ![trips by corner](trips.png)
 
-Supply current against temperature at tt and 1.8 V, both TSEL, over a settled period
-of the whole circuit from power-up, core extracted (`make datasheet` in the CI run of
-commit aac9184, `tools/plot_current.py`). The current drops where the core collapses,
-at each trip:
-
-![supply current at tt](current_tt.png)
-
 The whole circuit from power-up at tt: VB, the held voltage VH, OVT and VALID at 40 C
-(TSEL=0) and 125 C (TSEL=1), from two runs of the same sweep (`tools/plot_whole.py`):
+(TSEL=0) and 125 C (TSEL=1), from two runs of the `whole` bench in the same CI run
+(`tools/plot_whole.py`):
 
 ![whole circuit at tt](whole_tt.png)
+
+The supply current against temperature (`make datasheet`, 16 whole-circuit transients
+at tt) has not been drawn for the present core; the table above gives the power at
+27, 40 and 125 C.
 
 ## Real-number model
 
@@ -138,7 +145,7 @@ The whole circuit from power-up at tt: VB, the held voltage VH, OVT and VALID at
 inputs `temp_c` (die temperature) and `vdd`; it gives OVT and VALID from the
 sequencer's RTL and a model of the analog front end, and the outputs `trip_c` (the
 trip temperature for the present TSEL) and `idd` (the supply current). The front end,
-`spelter_front_model`, follows the core's equations: the stack VB = V0 + 2 n VT
+`spelter_front_model`, follows the core's equations: the stack VB = V0(K) + 2 n VT
 ln(I / I0), M7 in moderate inversion with Vd = nd VT ln K under M6, the fold where the
 loop's on-state vanishes, the collapse of the node VB after reset through an effective
 capacitance (the period term), the sample-and-hold with its pedestal and clear, and the
@@ -148,20 +155,26 @@ Its parameters are fitted at each corner by the `model` bench from block simulat
 the same corner (open-loop sweeps of the extracted core, comparator sweeps, collapse
 transients), and the typical corner's values are the module's defaults. The bench then
 finds the model's own rising trip in Icarus by the same bisection as the transistors'.
-In the CI run the model's rising trip landed on the same step of the search as
-the transistors' at every corner and both TSEL but one, TSEL=1 at ff_hot, where it lay
-one step (0.47 C) lower; the rows allow 2 C. At tt and 27 C the model's supply current
-is 358 nA (TSEL=0) and 710 nA (TSEL=1), 0.944 and 0.949 of the whole circuit's.
+The stack's
+offset and M7's beta are taken for each K, since K = 12 runs M5 at four times the
+density and M7 at twice the length. In the CI run the model's rising trip landed
+on the same step of the search as the transistors' at every corner and both TSEL but
+ff_hot, where it lay one step (0.47 C) lower at both TSEL; the rows allow 2 C. At tt and
+27 C the model's supply current is 282.7 nA (TSEL=0) and 392.7 nA (TSEL=1), 0.926 and
+1.045 of the whole circuit's (305.2 and 375.7 nA in the bench's own whole-circuit
+transients).
 
 ## Layout
 
 The core, ctscore, is drawn by `layout/ctscore.tcl` from the kit's device generators
-in Magic: M1/M2 interdigitated with dummies, M5 and the twelve M6 units in one
-common-centroid row with dummies at both ends, M3, M4, M7, the reset switch and
-limiter, the TSEL switch and the 5 x 5 um MIM Cc, with substrate taps, an n-well ring
-and straight wires. It measures 70.405 x 65.085 um (4582.3 um2). The sample-and-hold,
-the comparator and the sequencer are not drawn here; the sequencer is routed by the
-kit's stock OpenROAD flow (`flow/`), with no route or antenna violation and setup and
+in Magic. Every active finger of M1 to M7 sits in continuous diffusion between
+dummies, with each outer gate edge 3.0 um from the diffusion's end, the models'
+reference for their stress terms: M5 and the M6 units in a 2 x 8 common-centroid array
+of finger pairs with M5 spread over both rows, M1/M2 as ABBA pairs, M3 and M4 as pairs,
+M7's two segments on one island. The netlist simulated for every figure above carries
+each finger's sa and sb as measured on the drawing. The core measures 75.32 x 64.30 um
+(4842.7 um2). The sample-and-hold, the comparator and the sequencer are not drawn here;
+the sequencer is routed by the kit's stock OpenROAD flow (`flow/`), with no route or antenna violation and setup and
 hold slacks of at least 13731 ns and 0.229 ns at the slow and fast Liberty corners
 with a 5 % derate.
 
@@ -169,12 +182,13 @@ with a 5 % derate.
 
 ## Limitations
 
-- The comparator's rising threshold lies 30.8 to 70.2 mV under the on-state VB 0.5 C below
-  the TSEL=0 trip, against the 50 mV that the design review asks for; it is least at
-  fs_cold and 1.98 V. The falling trip stays within 0.22 C of
-  the rising one at every corner, and within 0.055 C over 30 mismatch samples at
-  fs_cold (`make d3-fall-mc`).
+- The comparator's rising threshold lies 29.9 to 64.6 mV under the on-state VB 0.5 C
+  below the TSEL=0 trip and 33.1 to 119.0 mV below the TSEL=1 trip (with M7B at
+  9.75 um, before the last centring), against the 50 mV that the design review asks
+  for; it is least at fs_cold and 1.98 V. The falling trip stays within 0.22 C of
+  the rising one at every corner.
 - ngspice's devices are silent in transient and no noise estimate of the trip is given.
 - The sample-and-hold and the comparator are simulated from their schematics with
-  estimated wire loads; only the core and the kit's cells are extracted.
-- The trip window is before trim; a pin-programmed trim of K is later work.
+  estimated wire loads and without diffusion lengths; only the core and the kit's cells
+  are extracted.
+- The trip window is before trim; a pin-programmed trim is later work.
