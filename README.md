@@ -60,7 +60,8 @@ In both, the core signs off on the project's own extraction (`extracted =
 "build/lod/ctscore.spice"`): `make lod` extracts the flattened layout with Magic
 (capacitance only, as signoff's own extraction) and `tools/lodnet.py` adds each
 finger's sa and sb, measured on the GDS, to every MOS device. signoff checks that this
-netlist matches the schematic and holds Magic's capacitance.
+netlist matches the schematic and holds at least half of Magic's capacitance (it holds
+all of it).
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item
 that failed or is not built stands in `signoff/pending`, with its reason, and CI prints
