@@ -270,9 +270,9 @@ bug; `signoff run` applies it to a copy and must see the named check fail.
 | patch | what it does | caught by | CI run of 8e4b3d1 |
 |---|---|---|---|
 | `layout_m6_source.patch` | one M6 unit's sources drawn on VSS | LVS (ctscore) | caught |
-| `limiter_gate_vdd.patch` | the reset limiters' gates on VDD, drawn and in the schematic: no reset current | startup_ovt | running |
-| `tsel_wrong_group.patch` | the TSEL switch in series with M5A instead of M5B to M5D, drawn and in the schematic: K = 3 and 4, the TSEL=1 trip falls below the other | trip_step | running |
-| `seq_sample_early.patch` | SAMPLE decoded from cycle 5, one cycle early | logic_bench (the sequencer's bench) | running |
+| `limiter_gate_vdd.patch` | the reset limiters' gates on VDD, drawn and in the schematic: no reset current | startup_ovt | startup_ovt 1.0001 of VDD at the four corners finished when this was read (limit 0.1) |
+| `tsel_wrong_group.patch` | the TSEL switch in series with M5A instead of M5B to M5D, drawn and in the schematic: K = 3 and 4, the TSEL=1 trip falls below the other | trip_step | step -12.97 to -13.91 C at tt and ss_cold, the corners finished when this was read (limit 15) |
+| `seq_sample_early.patch` | SAMPLE decoded from cycle 5, one cycle early | logic_bench (the sequencer's bench) | caught (its fault run ended SIGNOFF FAIL on logic_bench) |
 
 ## Design review runs
 
@@ -338,7 +338,8 @@ be made again before their figures stand for the present core.
 The CI run of commit 8e4b3d1 (`.ci/run` on a clean clone, empty HOME) spent about
 5 minutes on set-up, tests, the model's own check and the flow, 5.3 minutes on the
 ctscore sign-off, and 88 minutes on spelter_trip's spec check (5252 s, 39 items) before its
-planted faults; the faults were still running 95 minutes after the clone, when this was written. This is far over the project's 45 minutes (aim 35) and stands in
+planted faults, which were still running 106 minutes after the clone, when this was
+written. This is far over the project's 45 minutes (aim 35) and stands in
 `signoff/pending` as ci_time. For part of the run two datasheet transients ran beside
 it. Bench by bench, from the start of each bench's first run folder to
 the last file written in that bench's folders (the benches overlap, so the spans do
@@ -435,9 +436,9 @@ alone with its typical defaults) and `make flow` (the sequencer's routed flow), 
 `signoff run` on every configuration in `signoff/`. `make datasheet` redraws the
 datasheet's pictures from a sign-off report and a current sweep at tt (16
 whole-circuit transients); it is left out of CI for its CPU time. The pictures in `doc/`
-were drawn from the CI run of commit 8e4b3d1 (its report and two of its `whole` runs)
-with `tools/plot_trips.py` and `tools/plot_whole.py`; the current sweep has not been run
-on the present core. While designing, one bench at one corner: `make sim BENCH=trip
+other than the layout come from two `whole` runs of the CI run of commit 8e4b3d1
+(`tools/plot_whole.py`) and, for the trips by corner, still from the CI run of aac9184 on
+the earlier core; the current sweep has not been run on the present core. While designing, one bench at one corner: `make sim BENCH=trip
 CORNER=tt`. The review runs
 above are make targets: `r2-collapse`, `r5-sensitivity`, `r10-kick`, `stopped-clock`,
 `tsel-step`, `d3-fall-mc`, `crossings`, `vth-step` and `blocks`.

@@ -122,9 +122,11 @@ last centring (M7B at 9.75 um, the TSEL=1 trips 1.4 C higher); the power at 40 C
 
 ## Curves
 
-Rising and falling trips by corner and supply, both TSEL, from the trip bench of the
-CI run of commit 8e4b3d1 (`tools/plot_trips.py`); the lower panel gives the falling trip
-less the rising one:
+Rising and falling trips by corner and supply, both TSEL (`tools/plot_trips.py`; the
+lower panel gives the falling trip less the rising one). The picture below is still the
+one drawn from the CI run of commit aac9184, on the earlier core, because the report of
+the run of 8e4b3d1 was not written when this was; the table above gives the present
+core's trips:
 
 ![trips by corner](trips.png)
 
