@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import fold  # noqa: E402
+import modelfit as mf  # noqa: E402
 import tripsearch as ts  # noqa: E402
 
 TOP = ROOT / "top" / "spelter_trip.spice"
@@ -83,19 +84,9 @@ def read_near_trace(path, stop):
     return times, ovt, valid, float(np.max(supply)), reset
 
 
-def rises(times, values, level):
-    """Upward crossings of level, interpolated."""
-    found = []
-    for k in range(1, len(times)):
-        if values[k - 1] < level <= values[k]:
-            found.append(float(times[k - 1] + (times[k] - times[k - 1])
-                               * (level - values[k - 1]) / (values[k] - values[k - 1])))
-    return found
-
-
 def reset_periods(times, reset, vdd):
     """Clock cycles between successive RESET rises; at least two periods."""
-    found = rises(times, reset, 0.5 * vdd)
+    found = mf.crossings(times, reset, 0.5 * vdd, rising=True)
     if len(found) < 3:
         raise ts.TraceError(f"RESET rose {len(found)} times, need at least 3")
     return [(b - a) / CYCLE for a, b in zip(found, found[1:])]
@@ -111,7 +102,7 @@ def check_periods(times, reset, vdd):
 
 def first_valid_rise(times, valid, vdd):
     """First rise of VALID through vdd/2, interpolated."""
-    found = rises(times, valid, 0.5 * vdd)
+    found = mf.crossings(times, valid, 0.5 * vdd, rising=True)
     if not found:
         raise ts.TraceError("VALID never rose")
     return found[0]
