@@ -4,6 +4,7 @@ Run by signoff as a command bench from the project's root; prints "name = value"
 """
 
 import argparse
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,6 +23,10 @@ EDGE = 10e-9
 SOURCE_OHMS = "10k"
 WINDOW = {0: (60.0, 90.0), 1: (85.0, 115.0)}
 MC_CENTRE = {0: 77.0, 1: 100.0}
+# the specification's temperature range: a rising search widens to its ends
+RANGE = (-20.0, 125.0)
+# whole-circuit scan around the front end's trip, run at once: 0.5 C apart
+WHOLE_SCAN = (-0.75, -0.25, 0.25, 0.75)
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 # the core's levels are read this long before SAMPLE's closing edge
@@ -222,9 +227,14 @@ class Bench:
               for name, level in zip(CORE_NODES, levels)}
         return drain_voltages(at, vdd, tsel)
 
-    def rising(self, vdd, tsel, lo, hi, step=10.0, resolution=0.5, max_runs=16):
+    def rising(self, vdd, tsel, lo, hi, step=10.0, resolution=0.5, max_runs=16,
+               known=()):
+        """Rising trip; a missing end widens by step as far as the temperature
+        range. known: (temperature, hot) runs already made at this vdd and tsel."""
         probe = ts.Recorder(lambda t: self.probe(t, vdd, tsel, "cold"))
-        lo, hi = ts.widen(probe, lo, hi, step, 3)
+        probe.memory.update(dict(known))
+        steps = math.ceil(max(lo - RANGE[0], RANGE[1] - hi) / step)
+        lo, hi = ts.widen(probe, lo, hi, step, steps, bounds=RANGE)
         return ts.bisect(probe, lo, hi, resolution, max_runs)
 
     def falling(self, vdd, tsel, rise, resolution=0.5, max_runs=16):
@@ -301,12 +311,26 @@ def main():
         # the front end's trip brackets the whole circuit's; both tsel at once
         def search(tsel):
             front = Bench(prefix=f"front{tsel}_")
-            whole = Bench(whole=True, prefix=f"whole{tsel}_")
             guess = front.rising(vdd, tsel, *WINDOW[tsel])
-            # the whole circuit's trip lay within 0.3 C of the front end's at tt; a
-            # miss widens the bracket
-            rise = whole.rising(vdd, tsel, guess - 0.75, guess + 0.75, 3.0)
-            return guess, rise, front.count + whole.count
+            # the whole circuit's trip lay within 0.3 C of the front end's at tt: four
+            # runs 0.5 C apart at once, each in its own folder; a miss goes on serially
+            points = [round(guess + offset, 3) for offset in WHOLE_SCAN]
+            wholes = [Bench(whole=True, prefix=f"whole{tsel}_{k}_")
+                      for k in range(len(points))]
+            by_point = dict(zip(points, wholes))
+            runs = []
+            try:
+                rise = ts.scan(lambda t: by_point[t].probe(t, vdd, tsel, "cold"),
+                               points, len(points), runs)
+            except ts.BracketError as error:
+                runs = error.runs
+                if len({hot for _, hot in runs}) != 1:
+                    raise
+                print(f"# tsel={tsel}: {error}; serial search", file=sys.stderr)
+                whole = Bench(whole=True, prefix=f"whole{tsel}_")
+                rise = whole.rising(vdd, tsel, points[0], points[-1], 3.0, known=runs)
+                wholes.append(whole)
+            return guess, rise, front.count + sum(w.count for w in wholes)
 
         with ThreadPoolExecutor(max_workers=2) as pool:
             results = list(pool.map(search, (0, 1)))

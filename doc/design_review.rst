@@ -360,7 +360,11 @@ trim and the hysteresis mode (T2, T3, T6 to T8) are the next step and stand in
      - serious
      - ``method=gear`` in every deck that runs the synthesised sequencer, and
        a 100 ns maximum step: gear alone still let the state flip-flop slip
-       to seven-cycle periods at 75.02 C (``doc/failures.rst``).
+       to seven-cycle periods at 75.02 C (``doc/failures.rst``). Both still
+       lost the state at ff_hot, 40 C, TSEL=1 on another machine (CI run of
+       20cd02d); the sequencer's netlist now carries an estimated wire load of
+       1 fF a pin, with which gear alone kept eight-cycle periods in that
+       deck here.
      - near_cold and near_hot rows: the whole circuit 2.5 C either side of
        the DC fold at every corner and both TSEL, each run void unless every
        sequencer period is eight cycles. The 73.5 C case read 1.00001 of VDD

@@ -298,6 +298,28 @@ Sequencer bench hiding its figures
   figures and exits 0 once they are all there, so the rows judge them;
   ``make tests`` passes ``check`` and still fails on a failed check.
 
+Lost state on another machine at ff_hot, 40 C
+  The CI run of commit 20cd02d, on a machine other than the one the decks
+  were written on, gave function_cold 1.02 of vdd at ff_hot, 40 C, TSEL=1;
+  the same deck gave 1.5e-5 here. Here, with gear alone (no maximum step),
+  the same deck raised VALID four cycles early: at the edge that set RESET,
+  state[1] took the value that RESET's own rise gave its input through one
+  gate. Cause: the sequencer's netlist carried no wire load at all, so the
+  kit's flip-flops met hold by so little in ngspice that the result hung on
+  the integration's rounding. Fix: ``tools/v2spice.py`` puts an estimated
+  wire load of 1 fF a pin on every net of the sequencer (the routed flow
+  gives 0.2 to 7.6 fF a net). With it, gear alone kept every period at
+  eight cycles there; the decks keep gear and the 100 ns maximum step. A
+  reltol of 1e-4 was tried to cut CPU time and failed: VALID never rose.
+
+Trip search ending inside the window
+  With the wrong-TSEL-group fault planted, the trip bench stopped with "still
+  hot at lo = 55.0 C after 3 steps" at sf_hot, 1.62 V (CI run of commit
+  20cd02d), so signoff counted an error, not a caught fault. Cause: a rising
+  search widened a missing end by at most three steps of 10 C. Fix: it
+  widens as far as the specification's temperature range, -20 to 125 C, and
+  reports a trip anywhere inside it.
+
 Icarus reading of ``$isunknown``
   Icarus Verilog 13 returned true for ``$isunknown`` on a concatenation whose
   bits were all known. Fix: the bench tests a reduction XOR instead.

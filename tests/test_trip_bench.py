@@ -134,3 +134,30 @@ def test_a_margin_can_be_negative():
     assert margin == pytest.approx(50.0 - 103.4, abs=0.1)
     with pytest.raises(ValueError):
         trip.least_margin_mv({}, 27.0)
+
+
+def test_rising_widens_to_the_range(bench):
+    # a trip far under the window (as with the wrong TSEL group) is still found
+    calls = []
+
+    def probe(temp, vdd, tsel, start):
+        calls.append(temp)
+        return temp > 41.3
+
+    bench.probe = probe
+    assert abs(bench.rising(1.62, 1, *trip.WINDOW[1]) - 41.3) <= 0.5
+    assert calls[:5] == [85.0, 75.0, 65.0, 55.0, 45.0]
+    calls.clear()
+    bench.probe = lambda temp, vdd, tsel, start: calls.append(temp) or temp > -25.0
+    with pytest.raises(trip.ts.BracketError, match="lowest bound"):
+        bench.rising(1.62, 1, *trip.WINDOW[1])
+    assert calls[-1] == trip.RANGE[0]
+
+
+def test_rising_takes_known_runs(bench):
+    calls = []
+    bench.probe = lambda temp, vdd, tsel, start: calls.append(temp) or temp > 76.1
+    known = [(75.25, False), (75.75, False), (76.25, True), (76.75, True)]
+    rise = bench.rising(1.8, 0, 75.25, 76.75, 3.0, known=known)
+    assert abs(rise - 76.1) <= 0.5
+    assert not set(calls) & {t for t, _ in known}

@@ -269,6 +269,44 @@ def test_widen():
     assert ts.widen(step_probe(77.3), 60.0, 90.0, 2.0, 0) == (60.0, 90.0)
 
 
+
+def test_widen_bounds():
+    # the low end stops at its bound; a bound that still misses ends the search
+    probe = ts.Recorder(step_probe(-12.0))
+    lo, hi = ts.widen(probe, 85.0, 115.0, 10.0, 20, bounds=(-20.0, 125.0))
+    assert (lo, hi) == (-15.0, 115.0)
+    assert [t for t, _ in probe.runs] == [85.0, 75.0, 65.0, 55.0, 45.0, 35.0, 25.0,
+                                          15.0, 5.0, -5.0, -15.0, 115.0]
+    with pytest.raises(BracketError, match="lowest bound"):
+        ts.widen(step_probe(-25.0), 85.0, 115.0, 10.0, 20, bounds=(-20.0, 125.0))
+    probe = ts.Recorder(step_probe(-25.0))
+    with pytest.raises(BracketError):
+        ts.widen(probe, 85.0, 115.0, 10.0, 20, bounds=(-20.0, 125.0))
+    assert probe.runs[-1][0] == -20.0
+    with pytest.raises(BracketError, match="highest bound"):
+        ts.widen(step_probe(130.0), 85.0, 115.0, 10.0, 20, bounds=(-20.0, 125.0))
+    with pytest.raises(ValueError):
+        ts.widen(step_probe(77.3), 60.0, 90.0, 10.0, 3, bounds=(65.0, 125.0))
+
+
+def test_scan():
+    runs = []
+    assert ts.scan(step_probe(77.3), [76.25, 76.75, 77.25, 77.75], 4, runs) == 77.5
+    assert sorted(t for t, _ in runs) == [76.25, 76.75, 77.25, 77.75]
+    assert ts.scan(step_probe(77.3), [77.0, 77.5], 1) == 77.25
+    with pytest.raises(BracketError, match="cold at every point") as caught:
+        ts.scan(step_probe(90.0), [76.0, 77.0, 78.0], 3)
+    assert len(caught.value.runs) == 3
+    with pytest.raises(BracketError, match="hot at every point"):
+        ts.scan(step_probe(70.0), [76.0, 77.0, 78.0], 3)
+    with pytest.raises(BracketError, match="cold above a hot point"):
+        ts.scan(lambda t: t in (77.0,), [76.0, 77.0, 78.0], 3)
+    with pytest.raises(ValueError):
+        ts.scan(step_probe(77.3), [78.0, 77.0], 2)
+    with pytest.raises(TypeError):
+        ts.scan(lambda t: 1.0, [76.0, 77.0], 2)
+
+
 # figures
 
 def test_abs_diff_both_orders():

@@ -7,6 +7,7 @@ Both searches take the cold end as lo and the hot end as hi.
 
 import math
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -246,28 +247,70 @@ def bisect_falling(probe, lo, hi, resolution=0.5, max_runs=12, runs=None):
     return _search(probe, lo, hi, resolution, max_runs, runs, "falling trip")
 
 
-def widen(probe, lo, hi, step, max_steps, runs=None):
-    """Check both ends and move a missing end outward by step, up to max_steps each."""
+def widen(probe, lo, hi, step, max_steps, runs=None, bounds=None):
+    """Check both ends and move a missing end outward by step, up to max_steps each.
+
+    bounds = (lowest, highest): an end moves no further out than these (the last step
+    is cut short to land on one), and a bound that still misses ends the search.
+    """
     if runs is None:
         runs = []
     if not lo < hi or step <= 0 or max_steps < 0:
         raise ValueError(f"need lo < hi, step > 0, max_steps >= 0: {lo}, {hi}, "
                          f"{step}, {max_steps}")
+    lowest, highest = bounds if bounds is not None else (-math.inf, math.inf)
+    if not lowest <= lo < hi <= highest:
+        raise ValueError(f"[{lo}, {hi}] is not inside the bounds [{lowest}, {highest}]")
     for _ in range(max_steps + 1):
         if not _probe(probe, lo, runs):
             break
-        lo -= step
+        if lo <= lowest:
+            raise BracketError(f"still hot at lo = {lo} C, the lowest bound", runs)
+        lo = max(lo - step, lowest)
     else:
         raise BracketError(f"still hot at lo = {lo + step} C after {max_steps} steps",
                            runs)
     for _ in range(max_steps + 1):
         if _probe(probe, hi, runs):
             break
-        hi += step
+        if hi >= highest:
+            raise BracketError(f"still cold at hi = {hi} C, the highest bound", runs)
+        hi = min(hi + step, highest)
     else:
         raise BracketError(f"still cold at hi = {hi - step} C after {max_steps} steps",
                            runs)
     return lo, hi
+
+
+def scan(probe, temperatures, workers, runs=None):
+    """Run probe at every temperature at once (a thread each, up to workers) and
+    return the rising trip: the middle between the highest cold point and the lowest
+    hot one above it. The temperatures must ascend. A scan that is cold or hot at
+    every point, or cold above a hot point, raises BracketError with its runs."""
+    if runs is None:
+        runs = []
+    points = [float(t) for t in temperatures]
+    if len(points) < 2 or any(b <= a for a, b in zip(points, points[1:])):
+        raise ValueError(f"scan needs at least two ascending temperatures: {points}")
+    if workers < 1:
+        raise ValueError(f"workers must be at least 1, got {workers}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        hots = list(pool.map(probe, points))
+    for t, hot in zip(points, hots):
+        if not isinstance(hot, (bool, np.bool_)):
+            raise TypeError(f"probe({t}) gave {hot!r}, not a bool")
+        runs.append((t, bool(hot)))
+    hots = [bool(h) for h in hots]
+    if not any(hots):
+        raise BracketError(f"rising trip: cold at every point up to {points[-1]} C", runs)
+    if all(hots):
+        raise BracketError(f"rising trip: hot at every point from {points[0]} C", runs)
+    first_hot = hots.index(True)
+    if not all(hots[first_hot:]):
+        raise BracketError("rising trip: cold above a hot point: "
+                           + ", ".join(f"{t} C {'hot' if h else 'cold'}"
+                                       for t, h in zip(points, hots)), runs)
+    return 0.5 * (points[first_hot - 1] + points[first_hot])
 
 
 class Recorder:

@@ -79,7 +79,8 @@ and with each finger's sa and sb, and the kit's cells of the front end and the t
 (inv_1, buf_1, and2_1, buf_2, clkbuf_1) are the kit's layouts, extracted. The
 sample-and-hold (sh) and the comparator (schmitt) are simulated from their SPICE
 netlists with estimated wire loads and without sa/sb (they are not drawn yet), and the
-sequencer is a netlist of kit cells taken from the kit's SPICE; so signoff reports each
+sequencer is a netlist of kit cells taken from the kit's SPICE with an estimated wire
+load of 1 fF a pin on each of its nets (`tools/v2spice.py`); so signoff reports each
 of these rows as "met on the schematic". The column "not extracted" names those cells
 for each row.
 

@@ -191,6 +191,7 @@ with a 5 % derate.
   the rising one at every corner.
 - ngspice's devices are silent in transient and no noise estimate of the trip is given.
 - The sample-and-hold and the comparator are simulated from their schematics with
-  estimated wire loads and without diffusion lengths; only the core and the kit's cells
-  are extracted.
+  estimated wire loads and without diffusion lengths, and the sequencer from its
+  netlist of kit cells with an estimated wire load of 1 fF a pin; only the core and the
+  kit's cells of the front end and the top level are extracted.
 - The trip window is before trim; a pin-programmed trim is later work.
