@@ -27,6 +27,8 @@ MC_CENTRE = {0: 77.0, 1: 100.0}
 RANGE = (-20.0, 125.0)
 # whole-circuit scan around the front end's trip, run at once: 0.5 C apart
 WHOLE_SCAN = (-0.75, -0.25, 0.25, 0.75)
+# two at a time for each TSEL: four ngspice beside signoff's other jobs
+SCAN_WORKERS = 2
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 # the core's levels are read this long before SAMPLE's closing edge
@@ -313,7 +315,8 @@ def main():
             front = Bench(prefix=f"front{tsel}_")
             guess = front.rising(vdd, tsel, *WINDOW[tsel])
             # the whole circuit's trip lay within 0.3 C of the front end's at tt: four
-            # runs 0.5 C apart at once, each in its own folder; a miss goes on serially
+            # runs 0.5 C apart, two at a time, each in its own folder; a miss goes on
+            # serially
             points = [round(guess + offset, 3) for offset in WHOLE_SCAN]
             wholes = [Bench(whole=True, prefix=f"whole{tsel}_{k}_")
                       for k in range(len(points))]
@@ -321,7 +324,7 @@ def main():
             runs = []
             try:
                 rise = ts.scan(lambda t: by_point[t].probe(t, vdd, tsel, "cold"),
-                               points, len(points), runs)
+                               points, SCAN_WORKERS, runs)
             except ts.BracketError as error:
                 runs = error.runs
                 if len({hot for _, hot in runs}) != 1:
