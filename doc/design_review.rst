@@ -39,10 +39,10 @@ First round
        After the first cut missed the aim (1.35 C), the fold current was
        doubled (M7 10 um long, M3 to M6 twice as wide; third round below).
      - ``trip`` at five corners measures the sampled trip, period term
-       included. ``make r2-collapse`` (fs_cold, TSEL=0, core extracted,
-       commit 1c94a60): the 16-cycle trip lies 0.59 C under the 8-cycle one
-       (85.11 against 85.69 C), within the 1 C aim; 1.35 C on the first
-       cut.
+       included. ``make r2-collapse`` (fs_cold, TSEL=0, core extracted with
+       sa/sb, commit dccaf9b): the 16-cycle trip lies 0.76 C under the
+       8-cycle one (83.35 against 84.11 C), within the 1 C aim; 0.59 C on
+       the core of commit 1c94a60, 1.35 C on the first cut.
    * - R3
      - The skewed sections move the NMOS threshold by +-27 mV, about +-11.6 C
        at 0.43 C/mV.
@@ -106,9 +106,10 @@ First round
        1 to 6, so every SAMPLE opens onto the same charge (third round).
      - trip_fall rows (the falling search starts from VH = 0, the rising one
        from VH = vdd/2). ``make r10-kick`` (tt and fs_cold, both TSEL, core
-       extracted, commit 1c94a60): with VH preset 0.6 V away at trip - 1 C
-       and trip + 1 C the decision never changed and VH at the first load
-       moved by at most 0.19 mV, within the plan's 2 mV.
+       extracted with sa/sb, commit dccaf9b): with VH preset 0.6 V away at
+       trip - 1 C and trip + 1 C the decision never changed and VH at the
+       first load moved by at most 1.79 mV (tt, TSEL=0, trip - 1 C), within
+       the plan's 2 mV (0.19 mV on the core of commit 1c94a60).
    * - R11
      - CLK stopped: OVT freezes, or RESET stays on in cycle 0.
      - serious
@@ -116,19 +117,20 @@ First round
        SAMPLE are 0. The stacked long reset switch bounds the stuck-reset
        current.
      - ``seq`` bench checks every output cleared under rst_n with the clock
-       running. ``make stopped-clock`` (whole circuit, core extracted, CLK
-       stopped high and low for 16 cycles, commit 1c94a60): 1.34 uA at tt
-       and 1.57 uA at ff_hot in cycle 0, 222 nA and 68 nA in cycle 3 (CLEAR
-       on), 0.29 uA and 82 nA in cycle 7; OVT
-       and VALID hold, and every load after the restart is correct. The
-       datasheet states the currents.
+       running. ``make stopped-clock`` (whole circuit, core extracted with
+       sa/sb, CLK stopped high and low for 16 cycles, commit dccaf9b):
+       769 nA at tt and 722 nA at ff_hot in cycle 0, 219 nA and 50 nA in
+       cycle 3 (CLEAR on), 288 nA and 52 nA in cycle 7; OVT and VALID hold,
+       and every load after the restart is correct. The datasheet states
+       the currents.
    * - R12
      - TSEL changed mid-period acts on the core at once.
      - minor
      - TSEL registered at the edge that starts cycle 0.
      - ``seq`` bench toggles TSEL in each of the 8 cycles. ``make tsel-step``
-       (whole circuit at 90 C, tt, core extracted, TSEL stepped in cycle 3):
-       the new OVT comes 13.25 cycles after the step, both ways.
+       (whole circuit at 90 C, tt, core extracted with sa/sb, TSEL stepped in
+       cycle 3, commit dccaf9b): the new OVT comes 13.25 cycles after the
+       step, both ways.
    * - R13
      - Recovery from the worst phase takes just over two periods if OVT
        loads on the rising edge ending cycle 0.
@@ -246,8 +248,9 @@ the trip, with leakage at 125 C, and with the clock stopped.
        aim is still missed. Open (``d3_comparator_margin``).
      - ``make d3-fall-mc`` (falling trip over 30 samples at fs_cold, both
        TSEL; the margin at every corner and both supply ends). On commit
-       1c94a60 the falling trip of every sample lies within 0.055 C of its
-       rising trip at both TSEL (0.37 C on the first cut).
+       dccaf9b (core extracted with sa/sb) the falling trip of every sample
+       lies within 0.055 C of its rising trip at both TSEL, as on commit
+       1c94a60 (0.37 C on the first cut).
    * - D4
      - On a machine whose python3 is the distribution's own, ``pip
        install`` stops with "externally-managed-environment" before any
@@ -287,7 +290,8 @@ node, start-up, headroom, power, the loop and the layout's DRC and LVS.
        cycle 0 now draws 1.34 uA at tt.
      - minor
      - The 2 uW row stands; the plan's budget is exceeded and stated. The
-       stopped-clock currents were measured again.
+       stopped-clock currents were measured again (and again on the redrawn
+       core, whose three-stack limiter draws 769 nA in cycle 0 at tt).
      - power row (``whole``); ``make stopped-clock``; the datasheet's
        figures.
    * - C2

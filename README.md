@@ -279,7 +279,8 @@ bug; `signoff run` applies it to a copy and must see the named check fail.
 
 `doc/design_review.rst` gives the finding that each run answers.
 
-Made on the present core (commit 8e4b3d1 or its circuits):
+Made on the present core (commits 8e4b3d1 to dccaf9b, whose core, sample-and-hold and
+comparator are the same; dccaf9b adds the sequencer's wire loads):
 
 - D3, comparator margin (`signoff sim benches/review_core.toml cmp_margin`, every
   corner and both supply ends, core extracted with sa/sb, commit 82051ab's core with
@@ -310,29 +311,39 @@ Made on the present core (commit 8e4b3d1 or its circuits):
   81 mV by the end of cycle 7 at tt and ff, 1.98 V; what holds the extracted core's VB
   higher in the whole circuit has not been traced.
 
+- R2, critical slowing (`make r2-collapse` at commit dccaf9b, fs_cold, TSEL=0, core
+  extracted with sa/sb): the trip with a 16-cycle period was 83.35 C against 84.11 C
+  with 8 cycles, 0.76 C lower, within the review's 1 C. Sampled 0.5, 1 and 2 C above
+  the 8-cycle trip, VH at the load sat 64, 111 and 163 mV under the comparator's
+  falling threshold.
+- R10, hold history (`make r10-kick` at commit dccaf9b, tt and fs_cold, both TSEL,
+  core extracted with sa/sb): with VH preset 0.6 V away from VB at trip - 1 C and
+  trip + 1 C the decision never changed, and VH at the first load moved by at most
+  1.79 mV (tt, TSEL=0, trip - 1 C; 0.13 mV at most at fs_cold), within the plan's 2 mV.
+- R11 (D2), stopped clock (`make stopped-clock` at commit dccaf9b, tt and ff_hot, CLK
+  held low or high for 16 cycles in cycle 0, 3 or 7): OVT and VALID held in all twelve
+  runs and no load after the restart was wrong; the currents are in the datasheet's
+  interface contract. R12, TSEL step (`make tsel-step` at commit dccaf9b, tt, 90 C):
+  the new OVT 13.25 cycles after the step, each way.
+- D3, falling trip under mismatch (the fall_mc half of `make d3-fall-mc` at commit
+  dccaf9b, 30 fixed-seed samples at fs_cold, 1.8 V, core extracted with sa/sb, searched
+  to 0.1 C): the largest hysteresis was 0.055 C at both TSEL, as on the core of commit
+  1c94a60.
+
 Made on the core of commit 1c94a60, before the redraw, and not repeated on the present
 core (their figures describe that core):
 
-- R2, critical slowing (`make r2-collapse`, fs_cold, TSEL=0): the trip with a 16-cycle
-  period was 85.107 C against 85.693 C with 8 cycles, 0.59 C lower, within the
-  review's 1 C.
 - R5, sensitivity (`make r5-sensitivity`, tt, schematic, +-5 mV on each gate), rising
   trip per mV of gate offset, TSEL=0 / TSEL=1: M1 -1.479 / -1.209 C/mV, M2 +1.475 /
   +1.205, M3 -0.416 / -0.463, M4 +0.008 / +0.002, M5 -1.106 / -0.788, M6 +0.599 /
   +0.217, M7 +0.406 / +0.467, the comparator's input under 0.006.
-- R10, hold history (`make r10-kick`, tt and fs_cold, both TSEL): with VH preset 0.6 V
-  away from VB at trip - 1 C and trip + 1 C the decision never changed, and VH at the
-  first load moved by at most 0.19 mV, within the plan's 2 mV.
-- R11 (D2), stopped clock (`make stopped-clock`) and R12, TSEL step (`make
-  tsel-step`): the figures in the datasheet's interface contract.
-- D3, falling trip under mismatch (`make d3-fall-mc`, 30 samples at fs_cold): the
-  largest hysteresis was 0.055 C at both TSEL.
 - Crossings (`make crossings`, the passives against the transistors: ff_hot with the
   MIM and resistors high, ss_cold with them low): every block worked there, and the
   trips equalled those of the corners with the usual passives.
 
-The core's redraw changed K's switching, M7 and the reset limiter, so these runs must
-be made again before their figures stand for the present core.
+The core's redraw changed K's switching, M7 and the reset limiter, so these two runs
+must be made again before their figures stand for the present core; R5 also needs its
+offsets moved to the redrawn core's device names.
 
 ## CPU time
 

@@ -54,24 +54,22 @@ cycle, and OVT is 0 while VALID is 0.
 - TSEL latency. TSEL is registered at the start of each period, so OVT may reflect the
   old TSEL for up to 16.5 clock cycles (504 us) after TSEL changes. Firmware must wait
   that long before it acts on OVT for the new selection. In the whole circuit at 90 C
-  (tt, core extracted, TSEL stepped in cycle 3 each way, `make tsel-step`, on the core
-  of commit 1c94a60, before its redraw, and not repeated since) the new OVT came 13.25
-  cycles after the step; the latency is set by the sequencer, which has not changed.
+  (tt, core extracted with sa/sb, TSEL stepped in cycle 3 each way, `make tsel-step` at
+  commit dccaf9b) the new OVT came 13.25 cycles after the step, one load still
+  giving the old selection, and VALID stayed high.
 - Recovery. From a collapsed core (VB at 0 V) OVT reads low within 15.5 cycles, under
   two periods, at every corner.
 - Clock. CLK must not stop while RST_N is high. If it does, the circuit draws the
-  currents below (`make stopped-clock` on the core of commit 1c94a60, before its
-  redraw: whole circuit, core extracted, TSEL=0, CLK held low or high for 16 cycles,
-  then restarted). OVT and VALID held their values in all twelve runs, and every OVT
-  load after the restart was correct. These runs have not been repeated on the present
-  core, whose reset limiter draws less (0.77 uA in a RESET cycle at tt against
-  1.34 uA), so the figures for a stop in cycle 0 are high for it.
+  currents below (`make stopped-clock` at commit dccaf9b: whole circuit, core extracted
+  with sa/sb, TSEL=0, CLK held low or high for 16 cycles, then restarted). OVT and
+  VALID held their values in all twelve runs, and every OVT load after the restart was
+  correct.
 
   | CLK stopped in | tt, 27 C, 1.8 V | ff_hot, 125 C, 1.98 V |
   |---|---|---|
-  | cycle 0 (RESET on) | 1342 nA | 1567 nA |
-  | cycle 3 (CLEAR on) | 222 nA | 68 nA |
-  | cycle 7 (SAMPLE on) | 291 nA | 82 nA |
+  | cycle 0 (RESET on) | 769 nA | 722 nA |
+  | cycle 3 (CLEAR on) | 219 nA | 50 nA |
+  | cycle 7 (SAMPLE on) | 288 nA | 52 nA |
 
   The figures with CLK stopped high and low agree within 0.5 nA. A stop in cycle 0
   leaves the reset pull-up on, with both branches of the core running.
