@@ -451,7 +451,8 @@ trim and the hysteresis mode (T2, T3, T6 to T8) are the next step and stand in
        twice as long at TSEL=1, so the fold current stays near that of
        TSEL=0; the reset limiter as three long devices in series (the
        RESET cycle draws 770 / 762 nA at tt against 1344 / 1679 nA).
-     - power_t0 and power_t1 rows (CI: 0.549 / 0.676 uW against 0.6 and 0.9 uW).
+     - power_t0 and power_t1 rows (CI run of ecbcd90: 0.552 / 0.679 uW against 0.6
+       and 0.9 uW).
    * - T5
      - Gear, the near rows and the trim benches would take CI to 39 to
        43 minutes.
@@ -459,8 +460,9 @@ trim and the hysteresis mode (T2, T3, T6 to T8) are the next step and stand in
      - The near rows take their temperatures from the DC fold; the fold
        search is a coarse grid and one fine window; the whole deck stops at
        0.95 ms; the datasheet's current sweep left CI.
-     - CI wall time in the README: over 95 minutes for the run of commit
-       8e4b3d1, far over the 45; open (``ci_time``).
+     - CI wall time in the README: 69 minutes for the run of commit
+       ecbcd90 (over 95 for 8e4b3d1), still over the 45; open
+       (``ci_time``).
    * - T6
      - HYST as a code offset clamps below code 5.
      - minor

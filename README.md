@@ -2,7 +2,7 @@
 
 spelter_trip is an over-temperature switch for a SKY130 microcontroller. Its digital
 output OVT rises when the die passes 75 C (TSEL=0) or 100 C (TSEL=1), and the whole
-block draws 0.549 uW (TSEL=0) and 0.676 uW (TSEL=1) at 1.8 V and 27 C. It is built from
+block draws 0.552 uW (TSEL=0) and 0.679 uW (TSEL=1) at 1.8 V and 27 C. It is built from
 the kit's 1.8 V devices and standard cells. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives its pins, interface contract, electrical
 characteristics and curves.
@@ -69,7 +69,7 @@ that list.
 
 ## Results
 
-The figures below come from the CI run of commit 8e4b3d1 on 2026-12-25 (`.ci/run` on a
+The figures below come from the CI run of commit ecbcd90 on 2026-12-25 (`.ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` on both configurations),
 unless a row names another run. Limits are the specification's, or the project's own
 where the row says so.
@@ -99,19 +99,19 @@ ss_cold on the extracted core alone, and the planted layout fault caught by LVS.
 | recovery from VB = 0, 5 C below the trip | <= 2 periods | 1.938 | every corner | 1.938 | sh, schmitt | trip |
 | supply shift 1.62 to 1.98 V, tt | <= 3 C | 0.47 C (both TSEL) | tt | 0.47 C | sh, schmitt | supply |
 | trip sigma, 30 mismatch samples, tt | <= 4 C | 1.70 C (TSEL=0) | tt | 1.30 C (TSEL=1) | sh, schmitt | trip_mc |
-| power, 1.8 V, 27 C | <= 2 uW | 0.676 uW (TSEL=1) | tt | 0.549 uW (TSEL=0) | sh, schmitt, seq | whole |
-| power_t0 / power_t1 (own rows), 1.8 V, 27 C | <= 0.6 / 0.9 uW | 0.549 / 0.676 uW | tt | | sh, schmitt, seq | whole |
-| power, ff, 125 C (stretch) | <= 2 uW | 0.377 uW (TSEL=1) | ff_hot | 0.295 uW (TSEL=0) | sh, schmitt, seq | whole |
-| whole circuit at 40 C: highest OVT | <= 0.1 vdd | 1.52e-5 vdd | ff_hot | 1.18e-5 to 1.52e-5 vdd | sh, schmitt, seq | whole |
-| whole circuit at 125 C: lowest OVT after VALID | >= 0.9 vdd | 0.99999 vdd | every corner | | sh, schmitt, seq | whole |
-| whole-circuit trip, TSEL=0 | 60 to 90 C | 75.05 C | tt | | sh, schmitt, seq | whole_trip |
-| whole-circuit trip, TSEL=1 | 85 to 115 C | 99.95 C | tt | | sh, schmitt, seq | whole_trip |
-| near_cold (own row): whole circuit 2.5 C below the DC fold, highest OVT | <= 0.1 vdd | 1.69e-5 vdd | ff_hot, TSEL=1 | 1.24e-5 to 1.69e-5 vdd | sh, schmitt, seq | near |
-| near_hot (own row): whole circuit 2.5 C above the DC fold, lowest OVT after VALID | >= 0.9 vdd | 0.999989 vdd | tt, ff_hot | 0.999989 to 0.999992 vdd | sh, schmitt, seq | near |
+| power, 1.8 V, 27 C | <= 2 uW | 0.679 uW (TSEL=1) | tt | 0.552 uW (TSEL=0) | sh, schmitt, seq | whole |
+| power_t0 / power_t1 (own rows), 1.8 V, 27 C | <= 0.6 / 0.9 uW | 0.552 / 0.679 uW | tt | | sh, schmitt, seq | whole |
+| power, ff, 125 C (stretch) | <= 2 uW | 0.381 uW (TSEL=1) | ff_hot | 0.298 uW (TSEL=0) | sh, schmitt, seq | whole |
+| whole circuit at 40 C: highest OVT | <= 0.1 vdd | 7.39e-6 vdd | ff_hot | 5.44e-6 to 7.39e-6 vdd | sh, schmitt, seq | whole |
+| whole circuit at 125 C: lowest OVT after VALID | >= 0.9 vdd | 0.999994 vdd | tt, ss_cold, sf_hot | 0.999994 to 0.999995 vdd | sh, schmitt, seq | whole |
+| whole-circuit trip, TSEL=0 | 60 to 90 C | 75.23 C | tt | | sh, schmitt, seq | whole_trip |
+| whole-circuit trip, TSEL=1 | 85 to 115 C | 99.77 C | tt | | sh, schmitt, seq | whole_trip |
+| near_cold (own row): whole circuit 2.5 C below the DC fold, highest OVT | <= 0.1 vdd | 7.97e-6 vdd | ff_hot, TSEL=1 | 5.78e-6 to 7.97e-6 vdd | sh, schmitt, seq | near |
+| near_hot (own row): whole circuit 2.5 C above the DC fold, lowest OVT after VALID | >= 0.9 vdd | 0.99999 vdd | tt, TSEL=0 | 0.99999 to 1.0 vdd | sh, schmitt, seq | near |
 | lod_shift_t0 / t1 (own rows): DC fold with sa/sb less without | <= 1 C | 0.464 / 0.594 C | ff_hot / fs_cold | 0.449 to 0.594 C | (core only) | lod |
 | loop return ratio peak, 40 C | <= 0.7 | 0.396 | sf_hot | 0.305 to 0.396 | sh, schmitt, seq | loop |
 | start-up held ratio, -20 C, 1.62 V | >= 0.95 | 1.000 | every corner | 1.000 | sh, schmitt, seq | startup |
-| start-up highest OVT | <= 0.1 vdd | 1.31e-5 vdd | ff_hot | 9.6e-6 to 1.31e-5 vdd | sh, schmitt, seq | startup |
+| start-up highest OVT | <= 0.1 vdd | 5.88e-6 vdd | fs_cold | 4.59e-6 to 5.88e-6 vdd | sh, schmitt, seq | startup |
 | headroom, least Vds - 4kT/q, ss_cold | >= 0 mV | 82.1 mV | ss_cold | | sh, schmitt, seq | headroom |
 | headroom, core alone, ss_cold | >= 0 mV | 81.9 mV | ss_cold | | none | headroom (ctscore) |
 | headroom 1 C below the trip (own rows), TSEL=0 / TSEL=1 | >= 0 mV | 86.6 / 69.8 mV | sf_hot 1.62 V / ss_cold 1.62 V | 86.6 to 122.0 / 69.8 to 88.8 mV | sh, schmitt | headroom_trip |
@@ -203,8 +203,8 @@ beta are fitted for each K, since K = 12 runs M5 at four times the density and M
 twice the length (at tt the fit gives beta7_k12 / beta7_k3 = 0.50). In the CI run the model's rising trip landed
 on the same step of the search as the transistors' at every corner and both TSEL but
 ff_hot, where it lay one step (0.47 C) lower at both TSEL; the rows allow 2 C. At tt and
-27 C the model's supply current is 282.7 nA (TSEL=0) and 392.7 nA (TSEL=1), 0.926 and
-1.045 of the whole circuit's (305.2 and 375.7 nA in the bench's own whole-circuit
+27 C the model's supply current is 284.0 nA (TSEL=0) and 394.0 nA (TSEL=1), 0.927 and
+1.045 of the whole circuit's (306.6 and 377.1 nA in the bench's own whole-circuit
 transients).
 
 ### Sequencer
@@ -268,12 +268,12 @@ The picture is made by `make layout-png` (`tools/plot_layout.py`):
 Each fault is a patch in `tests/faults/` whose first lines say it is a deliberate test
 bug; `signoff run` applies it to a copy and must see the named check fail.
 
-| patch | what it does | caught by | CI run of 8e4b3d1 |
+| patch | what it does | caught by | CI run of ecbcd90 |
 |---|---|---|---|
 | `layout_m6_source.patch` | one M6 unit's sources drawn on VSS | LVS (ctscore) | caught |
-| `limiter_gate_vdd.patch` | the reset limiters' gates on VDD, drawn and in the schematic: no reset current | startup_ovt | startup_ovt 1.0001 of VDD at the four corners finished when this was read (limit 0.1) |
-| `tsel_wrong_group.patch` | the TSEL switch in series with M5A instead of M5B to M5D, drawn and in the schematic: K = 3 and 4, the TSEL=1 trip falls below the other | trip_step | step -12.97 to -13.91 C at tt and ss_cold, the corners finished when this was read (limit 15) |
-| `seq_sample_early.patch` | SAMPLE decoded from cycle 5, one cycle early | logic_bench (the sequencer's bench) | caught (its fault run ended SIGNOFF FAIL on logic_bench) |
+| `limiter_gate_vdd.patch` | the reset limiters' gates on VDD, drawn and in the schematic: no reset current | startup_ovt | caught: startup_ovt 1.0001 of VDD at all five corners (limit 0.1) |
+| `tsel_wrong_group.patch` | the TSEL switch in series with M5A instead of M5B to M5D, drawn and in the schematic: K = 3 and 4, the TSEL=1 trip falls below the other | trip_step | caught: step -14.34 to -12.79 C in all ten runs (limit 15); the TSEL=1 trip fell to 53.07 C at sf_hot, which the trip search now reaches by widening to the temperature range |
+| `seq_sample_early.patch` | SAMPLE decoded from cycle 5, one cycle early | logic_bench (the sequencer's bench) | caught: 3581 failed checks |
 
 ## Design review runs
 
@@ -347,37 +347,39 @@ offsets moved to the redrawn core's device names.
 
 ## CPU time
 
-The CI run of commit 8e4b3d1 (`.ci/run` on a clean clone, empty HOME) spent about
-5 minutes on set-up, tests, the model's own check and the flow, 5.3 minutes on the
-ctscore sign-off, and 88 minutes on spelter_trip's spec check (5252 s, 39 items) before its
-planted faults, which were still running 106 minutes after the clone, when this was
-written. This is far over the project's 45 minutes (aim 35) and stands in
-`signoff/pending` as ci_time. For part of the run two datasheet transients ran beside
-it. Bench by bench, from the start of each bench's first run folder to
-the last file written in that bench's folders (the benches overlap, so the spans do
-not add up):
+The CI run of commit ecbcd90 (`.ci/run` on a clean clone, empty HOME, nothing else
+running on the machine's 8 cores) took 4127 s, 69 minutes: about 5 minutes on set-up,
+tests, the model's own check, the flow and the ctscore sign-off, 49 minutes on
+spelter_trip's spec check (2961 s, 39 items) and 15 minutes on its planted faults
+(873 s). This is over the project's 45 minutes (aim 35) and stands in `signoff/pending`
+as ci_time. The run of commit 8e4b3d1 had taken over 95 minutes, with two datasheet
+transients beside it for a while and the whole circuit's trip bisected one transient
+after another. Bench by bench, from the start of each bench's first run folder to the
+last file written in that bench's folders (the benches overlap, so the spans do not add
+up):
 
 | bench | runs | span | from and to, minutes after the clone |
 |---|---|---|---|
-| trip | 10 | 8.3 min | 5.4 to 13.7 |
-| supply | 1 | 4.9 min | 9.4 to 14.3 |
-| trip_mc | 30 | 10.3 min | 9.6 to 19.9 |
-| whole | 24 | 24.2 min | 18.1 to 42.3 |
-| whole_trip | 1 | 53.2 min | 39.7 to 92.9 |
-| loop | 5 | 0.1 min | 39.7 to 39.8 |
-| startup | 5 | 13.8 min | 39.8 to 53.6 |
-| headroom | 1 | 0.0 min | 41.9 |
-| model | 5 | 27.3 min | 41.9 to 69.2 |
-| seq | 1 | 3.3 min | 50.9 to 54.2 |
-| flow | 1 | 5.8 min | 51.4 to 57.1 |
-| near | 10 | 31.9 min | 53.6 to 85.6 |
-| headroom_trip | 10 | 15.6 min | 76.0 to 91.6 |
-| lod | 5 | 5.4 min | 86.1 to 91.4 |
+| trip | 10 | 6.1 min | 4.9 to 11.1 |
+| supply | 1 | 3.3 min | 8.0 to 11.4 |
+| trip_mc | 30 | 7.4 min | 8.0 to 15.4 |
+| whole | 24 | 14.6 min | 14.0 to 28.7 |
+| whole_trip | 1 | 15.1 min | 26.4 to 41.5 |
+| loop | 5 | 0.1 min | 26.4 to 26.4 |
+| startup | 5 | 8.1 min | 26.4 to 34.6 |
+| headroom | 1 | 0.0 min | 28.5 to 28.5 |
+| model | 5 | 15.2 min | 28.5 to 43.7 |
+| seq | 1 | 1.8 min | 33.0 to 34.8 |
+| flow | 1 | 3.3 min | 33.5 to 36.8 |
+| near | 10 | 18.0 min | 34.6 to 52.5 |
+| headroom_trip | 10 | 6.8 min | 46.9 to 53.8 |
+| lod | 5 | 1.8 min | 52.4 to 54.2 |
 
-The whole circuit's own trip search (`whole_trip`) is the longest single run: its
-bisection runs one whole-circuit transient after another. After this run its bracket
-around the front end's trip was narrowed from 3 C to 1.5 C (one transient fewer for
-each TSEL); the figures above come from the wider bracket.
+The whole circuit's own trip search (`whole_trip`) now runs its four whole-circuit
+transients, 0.5 C apart around the front end's trip, two at a time for each TSEL (15
+minutes, against 53 for the bisection in the run of 8e4b3d1); a trip outside them would
+send it on serially. The spec check is bound by CPU: its job spans add up to about
+eight times its wall time.
 
 A whole-circuit transient with the synthesised sequencer takes about 200 s of CPU
 with the trapezoidal rule and about 330 s with gear and the 100 ns maximum step (tt,
@@ -389,11 +391,11 @@ period after the first load and stops at 0.95 ms.
 
 | bench | kind | prints |
 |---|---|---|
-| trip | `benches/trip.py trip`: bracketed bisection to 0.5 C over four-period transients of the front end | rise_t0_c, rise_t1_c, step_c (TSEL=1 less TSEL=0), fall_tN_c, hyst_tN_c = abs(rise - fall), recover_tN_periods |
+| trip | `benches/trip.py trip`: bracketed bisection to 0.5 C over four-period transients of the front end, a missing end widened as far as -20 or 125 C | rise_t0_c, rise_t1_c, step_c (TSEL=1 less TSEL=0), fall_tN_c, hyst_tN_c = abs(rise - fall), recover_tN_periods |
 | supply | `benches/trip.py supply`, tt: rising trips at 1.62 and 1.98 V | shift_tN_c = abs(rise at 1.62 V - rise at 1.98 V) |
 | trip_mc | `benches/trip.py mc`, one mismatch sample a run | rise_t0_c, rise_t1_c |
 | headroom_trip | `benches/trip.py headroom`: rising trip search, then a transient 1 C below it | margin_t0_mv, margin_t1_mv |
-| whole_trip | `benches/trip.py whole`: front-end search, then the whole circuit around its result | rise_t0_c, rise_t1_c |
+| whole_trip | `benches/trip.py whole`: front-end search, then the whole circuit at four temperatures 0.5 C apart around its result, two at a time for each TSEL | rise_t0_c, rise_t1_c |
 | lod | `benches/lod.py`: the open-loop core's DC fold (`tools/fold.py`) with sa, sb and sd as drawn and without them | fold_tN_c, fold_reference_tN_c, shift_tN_c = abs(difference) |
 | near | `benches/near.py`, each TSEL: the DC fold, then the whole circuit from power-up 2.5 C below and above it; a run whose sequencer period is not eight cycles fails | fold_c, cold_ovt_max_frac, hot_ovt_min_frac |
 | model | `benches/model.py`: block sweeps and transients, fit, the model's trip in Icarus, the transistors' trip; at tt the supply current against a whole-circuit transient | err_t0_c, err_t1_c, model_rise_tN_c, rise_tN_c, the fitted parameters, model_idd_tN_na, whole_idd_tN_na, idd_ratio_tN |
@@ -448,9 +450,9 @@ alone with its typical defaults) and `make flow` (the sequencer's routed flow), 
 `signoff run` on every configuration in `signoff/`. `make datasheet` redraws the
 datasheet's pictures from a sign-off report and a current sweep at tt (16
 whole-circuit transients); it is left out of CI for its CPU time. The pictures in `doc/`
-other than the layout come from two `whole` runs of the CI run of commit 8e4b3d1
-(`tools/plot_whole.py`) and, for the trips by corner, still from the CI run of aac9184 on
-the earlier core; the current sweep has not been run on the present core. While designing, one bench at one corner: `make sim BENCH=trip
+other than the layout come from the CI run of commit ecbcd90: its report
+(`tools/plot_trips.py`) and two of its `whole` runs (`tools/plot_whole.py`); the
+current sweep has not been run on the present core. While designing, one bench at one corner: `make sim BENCH=trip
 CORNER=tt`. The review runs
 above are make targets: `r2-collapse`, `r5-sensitivity`, `r10-kick`, `stopped-clock`,
 `tsel-step`, `d3-fall-mc`, `crossings`, `vth-step` and `blocks`.
@@ -471,7 +473,7 @@ above are make targets: `r2-collapse`, `r5-sensitivity`, `r10-kick`, `stopped-cl
 | `tb/seq_tb.sv`, `benches/seq.sh` | self-checking sequencer bench around the model |
 | `flow/` | the sequencer's stock OpenROAD flow: configuration, constraints, run and STA scripts |
 | `benches/` | ngspice decks, the trip-search and model benches, the review benches |
-| `tools/tripsearch.py` | trip search: traces, decisions, bracketed bisection |
+| `tools/tripsearch.py` | trip search: traces, decisions, bracketed bisection, widening to the temperature range, a scan run at once |
 | `tools/fold.py` | DC fold of the open-loop core |
 | `tools/modelfit.py` | the model's equations in NumPy and their fit |
 | `tools/flowreport.py` | reads the flow's route, DRC and STA reports |

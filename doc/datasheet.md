@@ -2,7 +2,7 @@
 
 spelter_trip is an over-temperature switch for a SKY130 microcontroller. Its output
 OVT rises when the die passes a trip temperature of nominally 75 C (TSEL=0) or 100 C
-(TSEL=1), and the whole block draws 0.549 uW (TSEL=0) and 0.676 uW (TSEL=1) at 1.8 V
+(TSEL=1), and the whole block draws 0.552 uW (TSEL=0) and 0.679 uW (TSEL=1) at 1.8 V
 and 27 C. It
 runs from 1.62 to 1.98 V over -20 to 125 C on a 32.768 kHz clock, and is built from the
 kit's 1.8 V devices and its standard cells. All figures are before trim.
@@ -76,7 +76,7 @@ cycle, and OVT is 0 while VALID is 0.
 
 ## Electrical characteristics
 
-Figures are from the CI run of commit 8e4b3d1 (`.ci/run` on a clean clone), unless
+Figures are from the CI run of commit ecbcd90 (`.ci/run` on a clean clone), unless
 a row names another run. The core (ctscore) is its drawn layout, extracted with
 capacitance only and with each finger's sa and sb, and the kit's cells of the front end
 and the top level are their own layouts, extracted; the sample-and-hold and the
@@ -98,14 +98,14 @@ last centring (M7B at 9.75 um, the TSEL=1 trips 1.4 C higher); the power at 40 C
 | recovery from VB = 0, 5 C below the trip | five corners, 1.62 and 1.98 V | | 1.938 | 1.938 | periods |
 | trip shift from 1.62 to 1.98 V, TSEL=0 / TSEL=1 | tt | | 0.47 / 0.47 | | C |
 | trip sigma, 30 mismatch samples, TSEL=0 / TSEL=1 | tt | | 1.70 / 1.30 | | C |
-| whole-circuit rising trip, TSEL=0 / TSEL=1 | tt, 1.8 V | | 75.05 / 99.95 | | C |
-| supply power, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.549 / 0.676 | 2 (limit) | uW |
-| supply power, TSEL=0 / TSEL=1 | 40 C, 1.62 to 1.98 V, five corners | 0.365 / 0.471 | 0.492 / 0.619 | 0.657 / 0.808 | uW |
-| supply power, TSEL=0 / TSEL=1 | 125 C, 1.62 to 1.98 V, five corners | 0.095 / 0.117 | 0.151 / 0.183 | 0.295 / 0.377 | uW |
+| whole-circuit rising trip, TSEL=0 / TSEL=1 | tt, 1.8 V | | 75.23 / 99.77 | | C |
+| supply power, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.552 / 0.679 | 2 (limit) | uW |
+| supply power, TSEL=0 / TSEL=1 | 40 C, 1.62 to 1.98 V, five corners | 0.367 / 0.473 | 0.494 / 0.621 | 0.660 / 0.812 | uW |
+| supply power, TSEL=0 / TSEL=1 | 125 C, 1.62 to 1.98 V, five corners | 0.097 / 0.119 | 0.154 / 0.186 | 0.298 / 0.381 | uW |
 | mean supply current in the RESET cycle, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 770 / 762 | | nA |
-| OVT below the trip (40 C), highest after RST_N release | five corners | | | 1.52e-5 | of VDD |
-| OVT above the trip (125 C), lowest after VALID | five corners | 0.99999 | | | of VDD |
-| OVT 2.5 C below the core's DC fold, highest after RST_N release, each TSEL | five corners | | | 1.69e-5 | of VDD |
+| OVT below the trip (40 C), highest after RST_N release | five corners | | | 7.39e-6 | of VDD |
+| OVT above the trip (125 C), lowest after VALID | five corners | 0.999994 | | | of VDD |
+| OVT 2.5 C below the core's DC fold, highest after RST_N release, each TSEL | five corners | | | 7.97e-6 | of VDD |
 | OVT 2.5 C above the core's DC fold, lowest after VALID, each TSEL | five corners | 0.99999 | | | of VDD |
 | start-up from all nodes at 0 V: held VB, first period over third | -20 C, 1.62 V, five corners | 1.000 | | | |
 | self-bias loop: peak return ratio | 40 C, TSEL=0, five corners | 0.305 | 0.343 | 0.396 | |
@@ -113,18 +113,16 @@ last centring (M7B at 9.75 um, the TSEL=1 trips 1.4 C higher); the power at 40 C
 | headroom 1 C below the trip, TSEL=0 / TSEL=1 | five corners, 1.62 and 1.98 V | 86.6 / 69.8 | | | mV |
 | DC fold with sa/sb less the fold without, TSEL=0 / TSEL=1 | five corners | | 0.454 / 0.526 | 0.464 / 0.594 | C |
 | model's trip less the transistors', TSEL=0 / TSEL=1 | five corners | | 0.00 / 0.00 | 0.47 / 0.47 | C |
-| model's supply current over the whole circuit's, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.926 / 1.045 | | |
+| model's supply current over the whole circuit's, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.927 / 1.045 | | |
 | comparator rising threshold under the on-state VB, 0.5 C below the trip, TSEL=0 / TSEL=1 | five corners, 1.62 and 1.98 V | 29.9 / 33.1 | 46.0 / 82.6 (1.62 V) | | mV |
 | sequencer setup slack, slow / fast Liberty, 5 % derate | routed, 32.768 kHz | 13731.5 / 13732.4 | | | ns |
 | sequencer hold slack, slow / fast Liberty, 5 % derate | routed | 0.695 / 0.229 | | | ns |
 
 ## Curves
 
-Rising and falling trips by corner and supply, both TSEL (`tools/plot_trips.py`; the
-lower panel gives the falling trip less the rising one). The picture below is still the
-one drawn from the CI run of commit aac9184, on the earlier core, because the report of
-the run of 8e4b3d1 was not written when this was; the table above gives the present
-core's trips:
+Rising and falling trips by corner and supply, both TSEL (`tools/plot_trips.py` on the
+report of the CI run of commit ecbcd90; the lower panel gives the falling trip less the
+rising one):
 
 ![trips by corner](trips.png)
 
@@ -160,8 +158,8 @@ offset and M7's beta are taken for each K, since K = 12 runs M5 at four times th
 density and M7 at twice the length. In the CI run the model's rising trip landed
 on the same step of the search as the transistors' at every corner and both TSEL but
 ff_hot, where it lay one step (0.47 C) lower at both TSEL; the rows allow 2 C. At tt and
-27 C the model's supply current is 282.7 nA (TSEL=0) and 392.7 nA (TSEL=1), 0.926 and
-1.045 of the whole circuit's (305.2 and 375.7 nA in the bench's own whole-circuit
+27 C the model's supply current is 284.0 nA (TSEL=0) and 394.0 nA (TSEL=1), 0.927 and
+1.045 of the whole circuit's (306.6 and 377.1 nA in the bench's own whole-circuit
 transients).
 
 ## Layout
