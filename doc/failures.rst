@@ -374,3 +374,22 @@ Stack offset for each K
   four times the density at K = 12, which raises the stack's offset by about
   n VT ln 4. Fix: the stack's offset v0 and M7's beta are fitted for each K
   (beta7_k12 / beta7_k3 = 0.50 at tt, as M7's doubled length gives).
+
+CI time
+-------
+
+Over the 45 minutes, three attempts
+  1. Commit 8e4b3d1: the fold search on a coarser grid within each TSEL's
+     range, the whole deck stopped at 0.95 ms, the datasheet's pictures out
+     of CI. Its CI run took over 95 minutes: 59 whole-circuit transients of
+     about 330 CPU-seconds each, and the whole circuit's trip bisected one
+     transient after another (53 minutes alone).
+  2. A reltol of 1e-4 in the decks that run the synthesised sequencer (about
+     a third less CPU a transient): at ff_hot, 40 C, TSEL=1 VALID never rose,
+     with and without the 100 ns maximum step. Rejected.
+  3. Commit ecbcd90: the whole circuit's trip from four transients 0.5 C
+     apart, two at a time for each TSEL, in place of the bisection. Its CI
+     run took 69 minutes (4127 s), the spec check 49 of them, bound by CPU.
+  Open (``ci_time``): the CPU of the whole-circuit transients, which the
+  kit's flip-flops hold only with gear, reltol 1e-5 and a 100 ns maximum
+  step, sets the time.
