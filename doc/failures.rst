@@ -384,12 +384,13 @@ Over the 45 minutes, three attempts
      of CI. Its CI run took over 95 minutes: 59 whole-circuit transients of
      about 330 CPU-seconds each, and the whole circuit's trip bisected one
      transient after another (53 minutes alone).
-  2. A reltol of 1e-4 in the decks that run the synthesised sequencer (about
-     a third less CPU a transient): at ff_hot, 40 C, TSEL=1 VALID never rose,
-     with and without the 100 ns maximum step. Rejected.
+  2. A reltol of 1e-4 in the decks that run the synthesised sequencer (a
+     fifth to a third less wall time a transient here): at ff_hot, 40 C,
+     TSEL=1 VALID never rose, with and without the 100 ns maximum step.
+     Rejected.
   3. Commit ecbcd90: the whole circuit's trip from four transients 0.5 C
      apart, two at a time for each TSEL, in place of the bisection. Its CI
      run took 69 minutes (4127 s), the spec check 49 of them, bound by CPU.
-  Open (``ci_time``): the CPU of the whole-circuit transients, which the
-  kit's flip-flops hold only with gear, reltol 1e-5 and a 100 ns maximum
-  step, sets the time.
+  Open (``ci_time``): the CPU of the whole-circuit transients sets the
+  time, at the settings that the kit's flip-flops have needed (gear,
+  reltol 1e-5 and a 100 ns maximum step).
