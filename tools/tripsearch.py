@@ -294,13 +294,10 @@ def scan(probe, temperatures, workers, runs=None):
         raise ValueError(f"scan needs at least two ascending temperatures: {points}")
     if workers < 1:
         raise ValueError(f"workers must be at least 1, got {workers}")
+    done = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        hots = list(pool.map(probe, points))
-    for t, hot in zip(points, hots):
-        if not isinstance(hot, (bool, np.bool_)):
-            raise TypeError(f"probe({t}) gave {hot!r}, not a bool")
-        runs.append((t, bool(hot)))
-    hots = [bool(h) for h in hots]
+        hots = list(pool.map(lambda t: _probe(probe, t, done), points))
+    runs.extend(sorted(done))
     if not any(hots):
         raise BracketError(f"rising trip: cold at every point up to {points[-1]} C", runs)
     if all(hots):
