@@ -308,7 +308,8 @@ Lost state on another machine at ff_hot, 40 C
   kit's flip-flops met hold by so little in ngspice that the result hung on
   the integration's rounding. Fix: ``tools/v2spice.py`` puts an estimated
   wire load of 1 fF a pin on every net of the sequencer (the routed flow
-  gives 0.2 to 7.6 fF a net). With it, gear alone kept every period at
+  gives 0.2 to 7.6 fF a net, in the SPEF of ``make flow`` in the CI run of
+  ecbcd90). With it, gear alone kept every period at
   eight cycles there; the decks keep gear and the 100 ns maximum step. A
   reltol of 1e-4 was tried to cut CPU time and failed: VALID never rose.
 

@@ -10,8 +10,9 @@ DEFAULT_LIBERTY = KIT + "/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 PREFIX = "sky130_fd_sc_hd__"
 POWER = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
 # estimated wire load: 1 fF for each pin on a net (a port counts as one). The routed
-# flow of this block gives 0.2 to 7.6 fF a net; without any load the kit's flip-flops
-# met hold by so little in ngspice that gear alone lost their state at ff_hot
+# flow of this block gives 0.2 to 7.6 fF a net (the SPEF of make flow, CI run of
+# ecbcd90); without any load the kit's flip-flops met hold by so little in ngspice
+# that gear alone lost their state at ff_hot
 WIRE_FF_PER_PIN = 1.0
 
 
