@@ -186,5 +186,100 @@ def write_cases(folder):
         RC_DECK.replace("wrdata rc.dat v(out) v(in)", "wrdata rc_vector.dat v(cmp)"))
 
 
+# period check cases (tests/test_periods.py): the sequencer's RESET, SAMPLE and
+# CLEAR from its first RESET, VALID half a cycle after the second, and the front
+# end's SAMPLEP and CLEARP behind them
+
+PERIOD_SIGNALS = ("valid", "reset", "sample", "clear", "samplep", "clearp")
+SEQ_START = 4  # cycles to the first RESET rise
+SEQ_TAIL = 1.5  # cycles the trace runs past the last RESET rise
+BUFFER = 1e-9  # CLEARP behind CLEAR; SAMPLEP behind CLEARP's fall and SAMPLE's
+GLITCH = 5e-9  # CLEAR low at the step from cycle 2 to 3
+
+
+def period_edges(lengths, glitch=False):
+    """Per period, each strobe's rise and fall times (more pairs with a glitch),
+    and last the RESET pulse that ends the last period."""
+    c = CLOCK_PERIOD
+    t = SEQ_START * c
+    periods = []
+    for length in lengths:
+        clear = [t + c, t + (length - 1) * c]
+        if glitch:
+            clear[1:1] = [t + 3 * c, t + 3 * c + EDGE + GLITCH]
+        periods.append({"reset": [t, t + c], "clear": clear,
+                        "sample": [t + (length - 1) * c, t + length * c]})
+        t += length * c
+    periods.append({"reset": [t, t + c]})
+    return periods
+
+
+def period_rows(periods, valid=(), columns=PERIOD_SIGNALS):
+    """wrdata rows of the columns, valid being VALID's changes (time, level);
+    CLEARP and SAMPLEP follow CLEAR and SAMPLE where a period does not give them."""
+    changes = {name: [] for name in PERIOD_SIGNALS}
+    for p in periods:
+        if "clear" in p:
+            p.setdefault("clearp", [t + BUFFER for t in p["clear"]])
+        if "sample" in p:
+            p.setdefault("samplep", [max(p["sample"][0], p["clearp"][-1]) + BUFFER,
+                                     p["sample"][1] + BUFFER])
+        for name, times in p.items():
+            changes[name] += [(t, VDD if k % 2 == 0 else 0.0) for k, t in enumerate(times)]
+    stop = periods[-1]["reset"][0] + SEQ_TAIL * CLOCK_PERIOD
+    changes["valid"] = list(valid)
+    waves = [corners(0.0, sorted(changes[name]), stop) for name in columns]
+    times = sorted(set(t for wave in waves for t, _ in wave))
+    return [[x for wave in waves for x in (t, interpolate(t, wave))] for t in times]
+
+
+def write_period_cases(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    c = CLOCK_PERIOD
+
+    def write(name, lengths=(8,) * 5, glitch=False, odd=None, valid=None,
+              columns=PERIOD_SIGNALS):
+        periods = period_edges(lengths, glitch)
+        if odd:
+            odd(periods[2])  # the second checked period
+        if valid is None:
+            valid = [(periods[1]["reset"][0] + 0.5 * c, VDD)]
+        rows = period_rows(periods, valid, columns)
+        with open(folder / f"periods_{name}.dat", "w") as handle:
+            handle.writelines(line(*row) for row in rows)
+        return rows
+
+    def late(name, by):
+        def change(p):
+            p[name][-1] += by
+        return change
+
+    def clearp_late(p):
+        p["clearp"] = [t + BUFFER for t in p["clear"]]
+        p["clearp"][-1] += 1e-6
+        p["samplep"] = [p["sample"][0] + 2 * BUFFER, p["sample"][1] + BUFFER]
+
+    good = write("good")
+    write("glitch", glitch=True)
+    write("slip7", lengths=(8, 8, 7, 8, 8))
+    write("slip9", lengths=(8, 8, 9, 8, 8))
+    write("overlap", odd=late("sample", 1e-6))
+    write("clear_late", odd=late("clear", 1e-6))
+    write("clearp_late", odd=clearp_late)
+    write("no_sample", odd=lambda p: p.pop("sample"))
+    write("no_valid", valid=[])
+    rise = SEQ_START * c + 8.5 * c
+    write("valid_falls", valid=[(rise, VDD), (rise + 20.3 * c, 0.0)])
+    write("few", lengths=(8, 8))
+    write("column", columns=PERIOD_SIGNALS[:-1])
+    with open(folder / "periods_garbled.dat", "w") as handle:
+        handle.writelines(line(*row) for row in good[:60])
+        handle.write(line(*good[60]).replace("e+00", "e+00x", 1))
+        handle.writelines(line(*row) for row in good[61:])
+
+
 if __name__ == "__main__":
-    write_cases(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
+    folder = sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent
+    write_cases(folder)
+    write_period_cases(folder)
