@@ -14,11 +14,21 @@ build/seq/seq.spice: rtl/seq.sv syn/seq.ys syn/seq.sh tools/v2spice.py
 
 build: build/seq/seq.spice
 
+# the sequencer's gate netlist with the kit's Verilog cell models, compiled for
+# ngspice's d_cosim (Icarus): the whole-circuit runs about function co-simulate it
+KIT_VERILOG := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+build/seq/seq_cosim.vvp: build/seq/seq.spice top/seq_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s seq_cosim -o $@ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v build/seq/seq.v top/seq_cosim.sv
+
+build: build/seq/seq_cosim.vvp
+
 # refresh the committed netlist after a change of rtl/seq.sv
 netlist: build/seq/seq.spice
 	cp build/seq/seq.spice cells/seq.spice
 
-# the whole circuit at typical: trip of each tsel, power, ovt trace
+# the whole circuit at typical, sequencer co-simulated: trip of each tsel, ovt
+# and valid from power-up with the sequencer's periods checked
 main: build
 	$(SIGNOFF) sim $(CONFIG) whole_trip --corner tt
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
@@ -44,10 +54,30 @@ tests: deps build
 
 test: tests
 
-# sequencer through the stock openroad flow, routed and timed in build/flow
+# sequencer through the stock openroad flow, routed and timed in build/flow; then
+# its routed netlist for the transistor simulations
 .PHONY: flow
 flow:
 	sh benches/flow.sh
+	$(MAKE) routed
+
+# the routed sequencer as kit cells (clock-tree and hold buffers too), each net
+# loaded with its total capacitance from the flow's SPEF, the ports in the order of
+# cells/seq.spice. Not part of build: it needs make flow first
+FLOW_RESULTS := $(or $(SIGNOFF_DIR),build/flow)/orfs/results/sky130hd/seq/base
+.PHONY: routed
+# the kit cells that signoff/spelter_trip.toml gives as [[cell]] entries (the
+# kit's layout extracted): the routed netlist carries the kit's SPICE of the rest
+ROUTED_SUPPLIED := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__buf_1,sky130_fd_sc_hd__and2_1,sky130_fd_sc_hd__buf_2,sky130_fd_sc_hd__clkbuf_1
+routed: build/seq/seq_routed.spice
+
+build/seq/seq_routed.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+  syn/routed.sh tools/v2spice.py cells/seq.spice
+	ROUTED_SUPPLIED=$(ROUTED_SUPPLIED) sh syn/routed.sh $(FLOW_RESULTS)/6_final.v \
+	  $(FLOW_RESULTS)/6_final.spef $@ cells/seq.spice
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef:
+	@echo "routed: $@ not found, run make flow first" >&2; exit 1
 
 ci: build tests
 	$(SIGNOFF) run $(CONFIG)
@@ -76,28 +106,30 @@ plots: build
 	  $(WHOLE_RUNS)/tt_temp_125_tsel_1 -o doc/whole_tt.png
 
 # datasheet pictures, outside CI. Trips by corner from a signoff run's report
-# (DATASHEET_REPORT); supply current against temperature at tt, 16 whole-circuit
-# transients (about 90 CPU-minutes); the whole-circuit traces from two of those runs
+# (DATASHEET_REPORT); supply current against temperature at tt, -20 to 125 C and
+# both TSEL, from the power rows' deck (every block and the routed sequencer as
+# transistors, 20 transients of about 2.5 CPU-minutes); the whole-circuit traces
+# from two of those runs
 .PHONY: datasheet
 DATASHEET_JOBS ?= 2
 DATASHEET_OUT := build/datasheet
 DATASHEET_REPORT ?= build/signoff/spelter_trip/report.json
 DATASHEET_RUNS := $(DATASHEET_OUT)/current_tsel_0/spec/current $(DATASHEET_OUT)/current_tsel_1/spec/current
-datasheet: layout-png
+datasheet: layout-png routed
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/plot_trips.py $(DATASHEET_REPORT) -o doc/trips.png
 	$(SIGNOFF) sim -j $(DATASHEET_JOBS) benches/datasheet.toml current --corner tt \
-	  --at temp=20,40,60,72,75,78,90,125 --at tsel=0 --out $(DATASHEET_OUT)/current_tsel_0
+	  --at temp=-20,0,27,50,65,72,75,78,90,125 --at tsel=0 --out $(DATASHEET_OUT)/current_tsel_0
 	$(SIGNOFF) sim -j $(DATASHEET_JOBS) benches/datasheet.toml current --corner tt \
-	  --at temp=20,60,85,95,98,101,110,125 --at tsel=1 --out $(DATASHEET_OUT)/current_tsel_1
+	  --at temp=-20,0,27,50,75,90,97,100,103,125 --at tsel=1 --out $(DATASHEET_OUT)/current_tsel_1
 	$(PYTHON) tools/plot_current.py $(DATASHEET_RUNS) --report $(DATASHEET_REPORT) \
 	  -o doc/current_tt.png
-	$(PYTHON) tools/plot_whole.py $(word 1,$(DATASHEET_RUNS))/tt_temp_40.0_tsel_0.0 \
+	$(PYTHON) tools/plot_whole.py $(word 1,$(DATASHEET_RUNS))/tt_temp_50.0_tsel_0.0 \
 	  $(word 2,$(DATASHEET_RUNS))/tt_temp_125.0_tsel_1.0 -o doc/whole_tt.png
 
 # outside CI: whole circuit with clk stopped two periods in cycle 0, 3 or 7, high or low
-stopped-clock: lod
+stopped-clock: lod routed
 	$(SIGNOFF) sim -j 3 benches/review.toml stopped_clock --corner tt,ff_hot \
 	  --at phase=0,3,7 --at level=0,1
 

@@ -49,3 +49,96 @@ def test_sequencer_netlist_ports():
     assert ".subckt seq clk rst_n tsel cmp reset sample clear tsel_q ovt valid VDD VSS" in spice
     flops = [line for line in spice if line.split()[-1:] and "__df" in line.split()[-1]]
     assert len(flops) <= 9
+
+
+# routed netlists: syn/routed.sh reads the flow's Verilog through yosys, then
+# v2spice loads each net with its total capacitance from the SPEF
+ROUTED = ROOT / "syn" / "routed.sh"
+
+
+def routed(verilog, spef, output, ports="netlist_tiny.spice"):
+    command = ["sh", str(ROUTED), verilog, spef, str(output)] + ([ports] if ports else [])
+    return subprocess.run(command, cwd=CASES, capture_output=True, text=True, check=False)
+
+
+def test_routed_known_answer(tmp_path):
+    output = tmp_path / "tiny_routed.spice"
+    result = routed("routed_tiny.v", "routed_tiny.spef", output)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (CASES / "routed_tiny.spice").read_text()
+    assert result.stdout.splitlines() == [
+        "sky130_fd_sc_hd__clkbuf_1 2",
+        "sky130_fd_sc_hd__conb_1 1",
+        "sky130_fd_sc_hd__dlygate4sd3_1 1",
+        "sky130_fd_sc_hd__inv_1 1",
+        "sky130_fd_sc_hd__nand2_1 1",
+        "sky130_fd_sc_hd__fill_1 1 dropped (no devices)",
+        "sky130_fd_sc_hd__tapvpwrvgnd_1 1 dropped (no devices)",
+        "nets 7, 0.2 to 4.2 fF, 11.06 fF in all",
+    ]
+
+
+def test_routed_units_and_port_order(tmp_path):
+    # the same capacitances in fF give the same netlist; without a port reference
+    # the ports keep the routed Verilog's order
+    spef = (CASES / "routed_tiny.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1000 FF")
+    (tmp_path / "tiny_ff.spef").write_text(spef)
+    output = tmp_path / "ff.spice"
+    result = routed("routed_tiny.v", str(tmp_path / "tiny_ff.spef"), output)
+    assert result.returncode == 0, result.stderr
+    expected = (CASES / "routed_tiny.spice").read_text().replace(
+        "routed_tiny.spef", str(tmp_path / "tiny_ff.spef"))
+    assert output.read_text() == expected
+    result = routed("routed_tiny.v", "routed_tiny.spef", output, ports=None)
+    assert result.returncode == 0, result.stderr
+    assert ".subckt tiny y a b VDD VSS" in output.read_text().splitlines()
+
+
+@pytest.mark.parametrize("verilog, spef, message", [
+    ("routed_tiny.v", "routed_missing_net.spef",
+     "net _0_ of the netlist is missing from the SPEF"),
+    ("routed_tiny.v", "routed_no_unit.spef", "no *C_UNIT"),
+    ("routed_tiny.v", "routed_bad_unit.spef", "unknown capacitance unit KF"),
+    ("routed_tiny.v", "routed_garbled.spef", "garbled *D_NET line"),
+    ("routed_tiny.v", "routed_unresolved.spef", "name map reference *9 does not resolve"),
+    ("routed_unknown_cell.v", "routed_tiny.spef", "unknown cell type sky130_fd_sc_hd__inv_99"),
+    ("routed_tiny.v", "routed_absent.spef", "routed_absent.spef not found"),
+])
+def test_routed_fault_fails(tmp_path, verilog, spef, message):
+    output = tmp_path / "bad.spice"
+    result = routed(verilog, spef, output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*D_NET b 0.0005", "*D_NET stray 0.0005", "SPEF net stray is not a net of the netlist"),
+    ('*DESIGN "tiny"', '*DESIGN "other"', "the SPEF is of design other"),
+    ("*D_NET *4 0.0002", "*D_NET *4 -0.0002", "garbled *D_NET line"),
+    ("*D_NET *4 0.0002", "*D_NET *4 0.1:0.2:0.3", "garbled *D_NET line"),
+    ("*D_NET *4 0.0002", "*D_NET *3 0.0002", "a second *D_NET for net net1"),
+    ("*1 _0_\n", "*1 _0_\n*1 net1\n", "name map entry *1 given twice"),
+    ("*C_UNIT 1 PF", "*C_UNIT one PF", "garbled *C_UNIT line"),
+    ("*C_UNIT 1 PF\n", "*C_UNIT 1 PF\n*C_UNIT 1 FF\n", "a second *C_UNIT"),
+    ("*END\n\n*D_NET *1", "\n*D_NET *1", "*D_NET before the *END"),
+    ("*D_NET *6 0.00121", "*R_NET *6 0.00121", "*R_NET not supported"),
+])
+def test_routed_spef_fault_fails(tmp_path, old, new, message):
+    spef = (CASES / "routed_tiny.spef").read_text()
+    assert spef.count(old) == 1
+    (tmp_path / "bad.spef").write_text(spef.replace(old, new))
+    output = tmp_path / "bad.spice"
+    result = routed("routed_tiny.v", str(tmp_path / "bad.spef"), output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_routed_port_order_mismatch(tmp_path):
+    (tmp_path / "ports.spice").write_text(".subckt tiny a b z VDD VSS\n.ends\n")
+    output = tmp_path / "bad.spice"
+    result = routed("routed_tiny.v", "routed_tiny.spef", output, str(tmp_path / "ports.spice"))
+    assert result.returncode != 0
+    assert "differ from" in result.stderr
+    assert not output.exists()
