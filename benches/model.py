@@ -20,12 +20,17 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import modelfit as mf  # noqa: E402
+import periods  # noqa: E402
 import tripsearch as ts  # noqa: E402
+import wholecircuit as wc  # noqa: E402
 import trip  # noqa: E402
 
 SOURCES = [ROOT / "model" / "spelter_trip.sv", ROOT / "rtl" / "seq.sv",
            ROOT / "tb" / "model_probe.sv"]
 TOP = ROOT / "top" / "spelter_trip.spice"
+# the sequencer's nets in the logic-alone deck, for the period check
+LOGIC_PROBES = ("v(xlogic.reset) v(xlogic.sample) v(xlogic.clear) "
+                "v(xlogic.samplep) v(xlogic.clearp)")
 CYCLE = ts.CLOCK_PERIOD
 PERIOD = ts.PERIOD
 THREADS = 2
@@ -197,7 +202,8 @@ class Blocks:
                    "* the comparator's output held cold\n"
                    f"vcmp cmpsrc 0 0\nrcmp cmpsrc cmp {SOURCE_OHMS}\n")
         else:
-            dut = "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip\n"
+            dut = wc.top(cosim=False)
+        probes = LOGIC_PROBES if logic else wc.SEQUENCER_PROBES
         release = RELEASE_CYCLES * CYCLE
         body = (f".temp {temp}\n"
                 f"vdd vdd 0 pwl(0 0 10u {vdd})\n"
@@ -210,18 +216,21 @@ class Blocks:
                 f"rtsel tselsrc tsel {SOURCE_OHMS}\n"
                 + dut +
                 "cov ovt 0 20f\ncva valid 0 20f\n"
-                "* the kit's flip-flops lose their state at looser tolerances, and under the\n"
-                "* trapezoidal rule even at this one (a flop changed on a falling clock edge);\n"
-                "* gear alone still let one slip at ff_hot, a 100 ns maximum step held it\n"
-                ".option reltol=1e-5 method=gear\n"
-                ".control\nset num_threads=1\nsave v(valid) i(vdd)\n"
-                f"tran 0.25u {WHOLE_STOP:.6e} 0 100n\n"
-                "wrdata supply.txt v(valid) i(vdd)\n"
+                + ("" if not logic else wc.TRANSISTOR_OPTIONS)
+                + ".control\nset num_threads=1\n"
+                f"save v(valid) i(vdd) {probes}\n"
+                + wc.tran("0.25u", WHOLE_STOP, cosim=False)
+                + f"wrdata supply.txt v(valid) i(vdd) {probes}\n"
                 ".endc\n")
         name = f"logic_t{tsel}" if logic else f"whole_t{tsel}"
         folder = self.run(name, self.deck(name.replace("_", " "), body, top=True), [temp])
-        times, (valid, supply) = mf.read_columns(folder / "supply.txt", 2)
-        return settled_current(times, valid, -supply, vdd)
+        times, signals = periods.read(folder / "supply.txt",
+                                      ["valid", "idd"] + wc.SEQUENCER_NAMES)
+        try:
+            periods.check(times, signals, vdd)
+        except ts.TraceError as error:
+            raise ts.TraceError(f"{folder}: {error}")
+        return settled_current(times, signals["valid"], -signals["idd"], vdd)
 
 
 def settled_current(times, valid, supply, vdd):

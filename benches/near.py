@@ -17,9 +17,14 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import fold  # noqa: E402
 import modelfit as mf  # noqa: E402
+import periods  # noqa: E402
 import tripsearch as ts  # noqa: E402
+import wholecircuit as wc  # noqa: E402
 
 TOP = ROOT / "top" / "spelter_trip.spice"
+STIMULUS = ROOT / "benches" / "power_up.inc"
+NAMES = ["ovt", "valid", "vdd"] + wc.SEQUENCER_NAMES
+TRACE = "v(ovt) v(valid) v(vdd) " + wc.SEQUENCER_PROBES
 CYCLE = ts.CLOCK_PERIOD
 # either side of the dc fold; the sampled trip lies above it by the period
 # term, <= 0.5 C by design
@@ -28,8 +33,6 @@ RELEASE = 3.3 * CYCLE
 STOP = 1.0e-3
 # ovt and valid leave the same clock edge through their buffers
 AFTER_VALID = 1e-6
-# a period that strays this far from 8 cycles means a flip-flop lost its state
-SLIP_CYCLES = 0.25
 
 
 def env(name):
@@ -39,35 +42,22 @@ def env(name):
     return value
 
 
-def deck(header, netlist, temp, vdd, tsel):
-    """Circuit and stimulus of benches/whole.sp at temp, with the trace of OVT,
-    VALID, the supply and RESET written to near_trace.txt."""
+def deck(header, netlist, temp):
+    """Circuit and stimulus of benches/whole.sp (the header's supply and TSEL),
+    sequencer co-simulated, at temp; the trace goes to near_trace.txt."""
     return (
-        "near trip: whole circuit from power-up\n"
+        "near trip: whole circuit from power-up, sequencer co-simulated\n"
         f".include {header}\n"
         f".include {netlist}\n"
         f".include {TOP}\n"
+        f".include {STIMULUS}\n"
         f".temp {temp}\n"
-        "* supply ramp, then clock; rst_n released after three cycles\n"
-        f"vdd vdd 0 pwl(0 0 10u {vdd})\n"
-        f"vclk clksrc 0 pulse(0 {vdd} 12u 10n 10n {0.5 * CYCLE - 10e-9:.9e} {CYCLE:.9e})\n"
-        "rclk clksrc clk 10k\n"
-        f"vrst rstsrc 0 pwl(0 0 {RELEASE:.9e} 0 {RELEASE + 10e-9:.9e} {vdd})\n"
-        "rrst rstsrc rst_n 10k\n"
-        f"vtsel tselsrc 0 pwl(0 0 10u {tsel * vdd})\n"
-        "rtsel tselsrc tsel 10k\n"
-        "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip\n"
-        "cov ovt 0 20f\n"
-        "cva valid 0 20f\n"
-        "* the kit's flip-flops lose their state at looser tolerances, and under\n"
-        "* the trapezoidal rule near a decision; gear alone still let one slip at\n"
-        "* ff_hot, a 100 ns maximum step held it\n"
-        ".option reltol=1e-5 method=gear\n"
-        ".control\n"
+        + wc.top(cosim=True)
+        + ".control\n"
         "set num_threads=1\n"
-        "save v(ovt) v(valid) v(vdd) v(xtop.reset)\n"
-        f"tran 0.25u {STOP:.6e} 0 100n\n"
-        "wrdata near_trace.txt v(ovt) v(valid) v(vdd) v(xtop.reset)\n"
+        f"save {TRACE}\n"
+        + wc.tran("0.25u", STOP, cosim=True)
+        + f"wrdata near_trace.txt {TRACE}\n"
         ".endc\n"
         ".end\n"
     )
@@ -76,28 +66,12 @@ def deck(header, netlist, temp, vdd, tsel):
 # measures
 
 def read_near_trace(path, stop):
-    """OVT, VALID, the highest supply and RESET against time; the trace must
-    reach stop."""
-    times, (ovt, valid, supply, reset) = ts.read_trace(path, 4)
+    """OVT, VALID, the supply and the sequencer's nets against time; the trace
+    must reach stop."""
+    times, signals = periods.read(path, NAMES)
     if times[-1] < stop * (1.0 - 1e-6):
         raise ts.TraceError(f"{path}: trace ends at {times[-1]:.6g} s, before {stop:.6g} s")
-    return times, ovt, valid, float(np.max(supply)), reset
-
-
-def reset_periods(times, reset, vdd):
-    """Clock cycles between successive RESET rises; at least two periods."""
-    found = mf.crossings(times, reset, 0.5 * vdd, rising=True)
-    if len(found) < 3:
-        raise ts.TraceError(f"RESET rose {len(found)} times, need at least 3")
-    return [(b - a) / CYCLE for a, b in zip(found, found[1:])]
-
-
-def check_periods(times, reset, vdd):
-    """Every period of the sequencer 8 cycles long, else the run is void."""
-    periods = reset_periods(times, reset, vdd)
-    if any(abs(cycles - ts.CYCLES) > SLIP_CYCLES for cycles in periods):
-        shown = ", ".join(f"{cycles:.2f}" for cycles in periods)
-        raise ts.TraceError(f"the sequencer slipped: periods of {shown} cycles")
+    return times, signals
 
 
 def first_valid_rise(times, valid, vdd):
@@ -132,18 +106,21 @@ def hot_ovt_min_frac(times, ovt, valid, vdd):
 
 # runs
 
-def simulate(header, netlist, folder, temp, vdd, tsel):
+def simulate(header, netlist, folder, temp, vdd):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "near.sp").write_text(deck(header, netlist, temp, vdd, tsel))
+    (folder / "near.sp").write_text(deck(header, netlist, temp))
     log = ts.run_ngspice("near.sp", folder)
     if f"Doing analysis at TEMP = {temp:.6f}" not in log:
         raise ts.SimError(f"{folder}: log does not show the analysis at {temp} C")
-    times, ovt, valid, supply, reset = read_near_trace(folder / "near_trace.txt", STOP)
+    times, s = read_near_trace(folder / "near_trace.txt", STOP)
+    supply = float(np.max(s["vdd"]))
+    if abs(supply - vdd) > 1e-3 * vdd:
+        raise ts.TraceError(f"{folder}: supply {supply:.4g} V, not the corner's {vdd} V")
     try:
-        check_periods(times, reset, supply)
+        periods.check(times, s, supply)
     except ts.TraceError as error:
         raise ts.TraceError(f"{folder}: {error}")
-    return times, ovt, valid, supply
+    return times, s["ovt"], s["valid"], supply
 
 
 def main():
@@ -162,8 +139,8 @@ def main():
         cold_c = round(fold_c - OFFSET_C, 2)
         hot_c = round(fold_c + OFFSET_C, 2)
         with ThreadPoolExecutor(2) as pool:
-            cold = pool.submit(simulate, header, netlist, folder / "cold", cold_c, vdd, tsel)
-            hot = pool.submit(simulate, header, netlist, folder / "hot", hot_c, vdd, tsel)
+            cold = pool.submit(simulate, header, netlist, folder / "cold", cold_c, vdd)
+            hot = pool.submit(simulate, header, netlist, folder / "hot", hot_c, vdd)
             times, ovt, valid, supply = cold.result()
             cold_frac = cold_ovt_max_frac(times, ovt, valid, supply, RELEASE)
             cold_valid = first_valid_rise(times, valid, supply)

@@ -15,7 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+import periods  # noqa: E402
 import tripsearch as ts  # noqa: E402
+import wholecircuit as wc  # noqa: E402
 
 CYCLE = ts.CLOCK_PERIOD
 PERIOD = ts.PERIOD
@@ -35,6 +37,8 @@ CHARGE = 1.602176634e-19
 BEFORE_SAMPLE_EDGE = 0.2e-6
 # core nodes that set the drain-source voltages of m1 to m6
 CORE_NODES = ("vb", "pg", "va", "vc", "vd")
+# the whole circuit's trace: OVT, VALID and the sequencer's nets
+WHOLE_NAMES = ["ovt", "valid"] + wc.SEQUENCER_NAMES
 
 
 def env(name):
@@ -135,7 +139,9 @@ class Bench:
         return text, instants
 
     def deck_whole(self, temp, vdd, tsel, loads=3):
-        """Whole circuit: supply on, rst_n released after two cycles, then loads."""
+        """Whole circuit, sequencer co-simulated: supply on, rst_n released after
+        two cycles, then loads; the sequencer's nets go to the trace for the
+        period check."""
         release = 2.3 * CYCLE
         stop = (14.2 + 8 * (loads - 1)) * CYCLE
         text = (
@@ -143,17 +149,13 @@ class Bench:
             + f"vrst rstsrc 0 pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {vdd})\n"
             f"rrst rstsrc rst_n {SOURCE_OHMS}\n"
             + self.pulse("clk", "clk", vdd, 0.5 * CYCLE, 0.5 * CYCLE, CYCLE)
-            + "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip\n"
-            "cov ovt 0 20f\ncva valid 0 20f\n"
+            + wc.top(cosim=True)
+            + "cov ovt 0 20f\ncva valid 0 20f\n"
             f".ic v(xtop.vh)={0.5 * vdd}\n"
-            "* the kit's flip-flops lose their state at looser tolerances, and under the\n"
-            "* trapezoidal rule even at this one (a flop changed on a falling clock edge);\n"
-            "* gear alone still let one slip at ff_hot, a 100 ns maximum step held it\n"
-            ".option reltol=1e-5 method=gear\n"
             ".control\n"
-            "save v(ovt) v(valid)\n"
-            f"tran 0.25u {stop:.6e} 0 100n\n"
-            "wrdata trace.txt v(ovt) v(valid)\n"
+            f"save v(ovt) v(valid) {wc.SEQUENCER_PROBES}\n"
+            + wc.tran("0.25u", stop, cosim=True)
+            + f"wrdata trace.txt v(ovt) v(valid) {wc.SEQUENCER_PROBES}\n"
             ".endc\n.end\n"
         )
         return text, stop
@@ -194,14 +196,14 @@ class Bench:
         if self.whole:
             text, stop = self.deck_whole(temp, vdd, tsel, loads)
             folder = self.run(text, temp)
-            times, (ovt, valid) = ts.read_trace(folder / "trace.txt", columns=2)
-            rises = [i for i in range(1, len(valid))
-                     if valid[i - 1] < 0.5 * vdd <= valid[i]]
-            if not rises:
-                raise ts.TraceError(f"{folder}: VALID never rose")
-            first = times[rises[0]] + 0.5 * CYCLE
+            times, signals = periods.read(folder / "trace.txt", WHOLE_NAMES)
+            try:
+                checked = periods.check(times, signals, vdd, periods=loads - 1)
+            except ts.TraceError as error:
+                raise ts.TraceError(f"{folder}: {error}")
+            first = checked["valid_at"] + 0.5 * CYCLE
             instants = [t for t in ts.load_instants(first, PERIOD, loads) if t < stop]
-            return instants, ts.decisions(times, ovt, instants, vdd)
+            return instants, ts.decisions(times, signals["ovt"], instants, vdd)
         text, instants = self.deck_front(temp, vdd, tsel, start, loads)
         folder = self.run(text, temp)
         times, cmp = ts.read_trace(folder / "trace.txt")

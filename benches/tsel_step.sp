@@ -1,4 +1,4 @@
-whole circuit between the two trips: tsel stepped within a period
+whole circuit between the two trips, sequencer co-simulated: tsel stepped within a period
 .include ../top/spelter_trip.spice
 .param vs={vdd}
 .param tc=30.517578125u
@@ -26,19 +26,18 @@ rrst rstsrc rst_n 10k
 vtsel tselsrc 0 pwl(0 0 10u {tsel*vs} {tstep-5n} {tsel*vs} {tstep+5n} {(1-tsel)*vs})
 rtsel tselsrc tsel 10k
 
-xtop vdd 0 clk rst_n tsel ovt valid spelter_trip
+xtop vdd 0 clk rst_n tsel ovt valid spelter_trip_cosim
+.model seq_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq_cosim.vvp"]
 cov ovt 0 20f
 cva valid 0 20f
 
-* the kit's flip-flops lose their state at looser tolerances, and under the
-* trapezoidal rule even at this one (a flop changed on a falling clock edge);
-* gear alone still let one slip at ff_hot, a 100 ns maximum step held it
-.option reltol=1e-5 method=gear
-
+* sequencer co-simulated, front end at ngspice's default tolerances; the post
+* script (benches/whole_post.py tsel) checks the sequencer's periods and voids
+* the run when they slip
 .control
-save v(clk) v(tsel) v(ovt) v(valid) v(vdd) v(xtop.reset) v(xtop.sample) v(xtop.tsel_q) v(xtop.vb) v(xtop.vh)
-tran 0.25u $&t_end 0 100n
-wrdata tsel_trace.txt v(clk) v(tsel) v(xtop.tsel_q) v(xtop.reset) v(xtop.sample) v(xtop.vb) v(xtop.vh) v(ovt) v(valid)
+save v(clk) v(tsel) v(ovt) v(valid) v(vdd) v(xtop.reset) v(xtop.sample) v(xtop.tsel_q) v(xtop.vb) v(xtop.vh) v(xtop.clear) v(xtop.xfront.samplep) v(xtop.xfront.clearp)
+tran 0.25u $&t_end
+wrdata tsel_trace.txt v(clk) v(tsel) v(xtop.tsel_q) v(xtop.reset) v(xtop.sample) v(xtop.vb) v(xtop.vh) v(ovt) v(valid) v(xtop.clear) v(xtop.xfront.samplep) v(xtop.xfront.clearp)
 let vs = vecmax(v(vdd))
 let half = vs / 2
 let tq = 30.517578125e-6 / 4

@@ -1,11 +1,12 @@
 """Near-trip bench: measures on hand-written traces (tests/cases/near_*.dat,
-wrdata columns of OVT, VALID, the supply and RESET, VDD = 1.8 V).
+wrdata columns of OVT, VALID, the supply and RESET, VDD = 1.8 V); the bench's
+own trace adds SAMPLE, CLEAR and the front end's SAMPLEP and CLEARP, whose
+periods tools/periods.py checks (tests/test_periods.py).
 
 near_hot.dat: VALID rises through vdd/2 at 424.5 us; OVT passes 0.6 V at 425 us
 (inside the first microsecond), then dips to 1.71 V at 800 us. near_cold.dat:
 OVT at 1.8 V at 50 us, before rst_n's release, and 0.09 V at 425 us after it.
-RESET rises every 8 cycles from 164.59 us; in near_slipped.dat the first
-period is 7 cycles. near_no_valid.dat has VALID low throughout,
+RESET rises every 8 cycles from 164.59 us. near_no_valid.dat has VALID low throughout,
 near_garbled.dat a non-numeric field, near_short.dat ends at 600 us.
 """
 
@@ -20,11 +21,22 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import near  # noqa: E402
+import periods  # noqa: E402
 import tripsearch as ts  # noqa: E402
 
 
 def trace(name):
-    return near.read_near_trace(CASES / name, near.STOP)[:4]
+    """Times, OVT, VALID and the highest supply of a four-column case."""
+    times, (ovt, valid, supply, _) = ts.read_trace(CASES / name, 4)
+    return times, ovt, valid, float(supply.max())
+
+
+def write_near_trace(path, times, signals):
+    """A trace in the bench's column order."""
+    with open(path, "w") as handle:
+        for k, t in enumerate(times):
+            handle.write(" ".join(f"{t:.9e} {signals[name][k]:.6e}" for name in near.NAMES)
+                         + "\n")
 
 
 def test_valid_rise_interpolated():
@@ -53,45 +65,74 @@ def test_without_valid_both_runs_fail():
         near.cold_ovt_max_frac(times, ovt, valid, vdd, near.RELEASE)
 
 
-def test_reset_periods_known():
-    times, _, _, vdd, reset = near.read_near_trace(CASES / "near_hot.dat", near.STOP)
-    assert near.reset_periods(times, reset, vdd) == pytest.approx([8.0, 8.0, 8.0], abs=1e-6)
-    near.check_periods(times, reset, vdd)
+def good_sequencer():
+    """The period cases' good trace, OVT low and the supply at 1.8 V."""
+    times, signals = periods.read(CASES / "periods_good.dat",
+                                  ["valid", "reset", "sample", "clear", "samplep", "clearp"])
+    signals["ovt"] = 0.0 * times
+    signals["vdd"] = 0.0 * times + 1.8
+    return times, signals
 
 
-def test_a_slipped_period_voids_the_run():
-    times, _, _, vdd, reset = near.read_near_trace(CASES / "near_slipped.dat", near.STOP)
-    assert near.reset_periods(times, reset, vdd) == pytest.approx([7.0, 8.0, 8.0], abs=1e-6)
-    with pytest.raises(ts.TraceError):
-        near.check_periods(times, reset, vdd)
-    with pytest.raises(ts.TraceError):
-        near.check_periods(times[:12], reset[:12], vdd)
+def test_the_bench_reads_its_own_trace(tmp_path):
+    times, signals = good_sequencer()
+    write_near_trace(tmp_path / "t.dat", times, signals)
+    read_times, read = near.read_near_trace(tmp_path / "t.dat", near.STOP)
+    assert read_times == pytest.approx(times)
+    assert set(read) == set(near.NAMES)
 
 
-@pytest.mark.parametrize("name", ["near_garbled.dat", "near_short.dat", "near_missing.dat"])
+def test_a_trace_that_stops_early_fails(tmp_path):
+    times, signals = good_sequencer()
+    keep = times < 0.9 * near.STOP
+    write_near_trace(tmp_path / "t.dat", times[keep], {k: v[keep] for k, v in signals.items()})
+    with pytest.raises(ts.TraceError, match="before"):
+        near.read_near_trace(tmp_path / "t.dat", near.STOP)
+
+
+@pytest.mark.parametrize("name", ["near_garbled.dat", "near_short.dat", "near_missing.dat",
+                                  "near_hot.dat"])
 def test_bad_traces_fail(name):
+    """Garbled, missing, or too few columns (near_short.dat and near_hot.dat
+    have the four of the cases above)."""
     with pytest.raises(ts.TraceError):
-        trace(name)
+        near.read_near_trace(CASES / name, near.STOP)
 
 
 def test_deck_sets_its_temperature_after_the_header():
-    text = near.deck(Path("/h.spice"), Path("/n.spice"), 72.31, 1.98, 1)
+    text = near.deck(Path("/h.spice"), Path("/n.spice"), 72.31)
     lines = text.splitlines()
     assert lines.index(".include /h.spice") < lines.index(".temp 72.31")
-    assert ".option reltol=1e-5 method=gear" in lines
-    assert "vtsel tselsrc 0 pwl(0 0 10u 1.98)" in lines
-    assert "tran 0.25u 1.000000e-03 0 100n" in lines
-    assert "wrdata near_trace.txt v(ovt) v(valid) v(vdd) v(xtop.reset)" in lines
+    assert f".include {near.STIMULUS}" in lines
+    assert "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip_cosim" in lines
+    assert not any(line.startswith(".option") for line in lines)
+    assert "tran 0.25u 1.000000e-03" in lines
+    assert f"wrdata near_trace.txt {near.TRACE}" in lines
 
 
 def test_run_at_another_temperature_fails(tmp_path, monkeypatch):
-    trace_text = (CASES / "near_hot.dat").read_text()
+    times, signals = good_sequencer()
 
     def fake(deck, folder):
-        (Path(folder) / "near_trace.txt").write_text(trace_text)
+        write_near_trace(Path(folder) / "near_trace.txt", times, signals)
         return "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
 
     monkeypatch.setattr(near.ts, "run_ngspice", fake)
-    near.simulate(Path("/h"), Path("/n"), tmp_path / "a", 125.0, 1.8, 0)
+    near.simulate(Path("/h"), Path("/n"), tmp_path / "a", 125.0, 1.8)
     with pytest.raises(ts.SimError):
-        near.simulate(Path("/h"), Path("/n"), tmp_path / "b", 72.5, 1.8, 0)
+        near.simulate(Path("/h"), Path("/n"), tmp_path / "b", 72.5, 1.8)
+
+
+def test_a_slipped_sequencer_voids_the_run(tmp_path, monkeypatch):
+    times, signals = periods.read(CASES / "periods_slip7.dat",
+                                  ["valid", "reset", "sample", "clear", "samplep", "clearp"])
+    signals["ovt"] = 0.0 * times
+    signals["vdd"] = 0.0 * times + 1.8
+
+    def fake(deck, folder):
+        write_near_trace(Path(folder) / "near_trace.txt", times, signals)
+        return "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+
+    monkeypatch.setattr(near.ts, "run_ngspice", fake)
+    with pytest.raises(ts.TraceError, match="a"):
+        near.simulate(Path("/h"), Path("/n"), tmp_path / "a", 125.0, 1.8)

@@ -203,7 +203,7 @@ def test_report_trips_and_states_agree():
 
 
 def test_hot_run_below_the_trip_fails(sweep_case):
-    edit(sweep_case / "sweep" / "tt_temp_27.0_tsel_1.0" / "run.log",
+    edit(sweep_case / "sweep" / "tt_temp_27.0_tsel_1.0" / "post.log",
          "ovt_min_frac = -1.1e-05", "ovt_min_frac = 0.99")
     _, _, series = pc.read_sweeps([sweep_case / "sweep"])
     with pytest.raises(CurrentError, match="hot at 27.0 C"):
@@ -211,7 +211,7 @@ def test_hot_run_below_the_trip_fails(sweep_case):
 
 
 def test_cold_run_above_the_trip_fails(sweep_case):
-    edit(sweep_case / "sweep" / "tt_temp_90.0_tsel_0.0" / "run.log",
+    edit(sweep_case / "sweep" / "tt_temp_90.0_tsel_0.0" / "post.log",
          "ovt_max_frac = 1.00001\novt_min_frac = 0.99999",
          "ovt_max_frac = 1e-05\novt_min_frac = -1e-05")
     _, _, series = pc.read_sweeps([sweep_case / "sweep"])
@@ -240,22 +240,28 @@ def test_missing_log_fails(sweep_case):
         pc.read_sweeps([sweep_case / "sweep"])
 
 
+def test_missing_post_log_fails(sweep_case):
+    (sweep_case / "sweep" / "tt_temp_90.0_tsel_0.0" / "post.log").unlink()
+    with pytest.raises(CurrentError, match="post.log: missing"):
+        pc.read_sweeps([sweep_case / "sweep"])
+
+
 def test_missing_figure_fails_for_current(sweep_case):
-    edit(sweep_case / "sweep" / "tt_temp_90.0_tsel_0.0" / "run.log",
+    edit(sweep_case / "sweep" / "tt_temp_90.0_tsel_0.0" / "post.log",
          "power_uw = 0.36\n", "")
     with pytest.raises(CurrentError, match="power_uw"):
         pc.read_sweeps([sweep_case / "sweep"])
 
 
 def test_garbled_power_fails(sweep_case):
-    edit(sweep_case / "sweep" / "tt_temp_90.0_tsel_0.0" / "run.log",
+    edit(sweep_case / "sweep" / "tt_temp_90.0_tsel_0.0" / "post.log",
          "power_uw = 0.36", "power_uw = 0.3.6")
     with pytest.raises(CurrentError, match="not a number"):
         pc.read_sweeps([sweep_case / "sweep"])
 
 
 def test_negative_power_fails(sweep_case):
-    edit(sweep_case / "sweep" / "tt_temp_90.0_tsel_0.0" / "run.log",
+    edit(sweep_case / "sweep" / "tt_temp_90.0_tsel_0.0" / "post.log",
          "power_uw = 0.36", "power_uw = -0.36")
     with pytest.raises(CurrentError, match="not positive"):
         pc.read_sweeps([sweep_case / "sweep"])

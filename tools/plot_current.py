@@ -2,10 +2,11 @@
 
 usage: python3 tools/plot_current.py SWEEP [SWEEP ...] --report REPORT -o doc/current_tt.png
 
-Each SWEEP folder holds run folders of benches/whole.sp (run.sp, run.log), as
-`signoff sim benches/datasheet.toml current` leaves them in OUT/spec/current.
-The current is the deck's power over its supply: the mean over a settled reset
-period. The trips marked are the whole-circuit trips (whole_trip) of the report.
+Each SWEEP folder holds run folders of benches/power.sp (run.sp, run.log and
+post.log, the figures of benches/whole_post.py), as `signoff sim
+benches/datasheet.toml current` leaves them in OUT/spec/current. The current is
+the run's power over its supply: the mean over a settled reset period, every
+block and the routed sequencer as transistors. The trips marked are the whole-circuit trips (whole_trip) of the report.
 """
 
 import argparse
@@ -48,11 +49,11 @@ def agreed(pattern, text, where, what):
 def read_run(folder):
     """Corner, temperature, supply, TSEL and figures of one run of the deck."""
     folder = Path(folder)
-    deck, log = folder / "run.sp", folder / "run.log"
-    for path in (deck, log):
+    deck, log, post = folder / "run.sp", folder / "run.log", folder / "post.log"
+    for path in (deck, log, post):
         if not path.is_file():
             raise CurrentError(f"{path}: missing")
-    deck_text, log_text = deck.read_text(), log.read_text()
+    deck_text, log_text, post_text = deck.read_text(), log.read_text(), post.read_text()
     title = TITLE.match(deck_text.splitlines()[0] if deck_text else "")
     if not title:
         raise CurrentError(f"{deck}: no corner in the title line")
@@ -68,19 +69,20 @@ def read_run(folder):
     errors = [line for line in log_text.splitlines() if line.startswith("Error")]
     if errors:
         raise CurrentError(f"{log}: {errors[0]}")
+    # the figures come from the deck's post script, after its period check
     figures = {}
-    for count, line in enumerate(log_text.splitlines(), 1):
+    for count, line in enumerate(post_text.splitlines(), 1):
         match = FIGURE.match(line)
         if match and match.group(1) in FIGURES:
             name = match.group(1)
             if name in figures:
-                raise CurrentError(f"{log}:{count}: {name} printed twice")
-            figures[name] = number(match.group(2), f"{log}:{count}")
+                raise CurrentError(f"{post}:{count}: {name} printed twice")
+            figures[name] = number(match.group(2), f"{post}:{count}")
     missing = [name for name in FIGURES if name not in figures]
     if missing:
-        raise CurrentError(f"{log}: no {', '.join(missing)}")
+        raise CurrentError(f"{post}: no {', '.join(missing)}")
     if figures["power_uw"] <= 0:
-        raise CurrentError(f"{log}: power_uw {figures['power_uw']} is not positive")
+        raise CurrentError(f"{post}: power_uw {figures['power_uw']} is not positive")
     if figures["ovt_min_frac"] >= 0.9:
         state = "hot"
     elif figures["ovt_max_frac"] <= 0.1:

@@ -1,7 +1,8 @@
-"""Plot the whole circuit's OVT, VALID, VB and VH from a run of benches/whole.sp.
+"""Plot the whole circuit's OVT, VALID, VB and VH from a run of benches/whole.sp
+or benches/power.sp.
 
 usage: python3 tools/plot_whole.py RUN_FOLDER [RUN_FOLDER ...] -o doc/whole.png
-Each folder holds the ovt_trace.txt that the deck writes; the folder's name labels it.
+Each folder holds the whole_trace.txt that the deck writes; the folder's name labels it.
 """
 
 import argparse
@@ -14,7 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import tripsearch as ts  # noqa: E402
+import periods  # noqa: E402
+import wholecircuit as wc  # noqa: E402
 
 
 def main():
@@ -27,7 +29,8 @@ def main():
     figure, axes = plt.subplots(len(args.runs), 1, figsize=(7, 2.2 * len(args.runs)),
                                 sharex=True, squeeze=False)
     for axis, run in zip(axes[:, 0], args.runs):
-        times, (ovt, valid, vb, vh) = ts.read_trace(Path(run) / "ovt_trace.txt", columns=4)
+        times, s = periods.read(Path(run) / "whole_trace.txt", wc.WHOLE_TRACE)
+        ovt, valid, vb, vh = s["ovt"], s["valid"], s["vb"], s["vh"]
         us = times * 1e6
         axis.plot(us, vb, label="VB", linewidth=0.8)
         axis.plot(us, vh, label="VH", linewidth=0.8)

@@ -43,3 +43,32 @@ CWCK CLKB VSS 5f
 XBOV OVTI VSS VSS VDD VDD OVT sky130_fd_sc_hd__buf_2
 XBVA VALIDI VSS VSS VDD VDD VALID sky130_fd_sc_hd__buf_2
 .ends spelter_trip
+
+* the same top level with the sequencer's gate netlist co-simulated in icarus
+* (model seq_gates, d_cosim, defined by the deck); the kit cells around it stay
+* transistors, so the analog blocks see their own edges
+.subckt spelter_trip_cosim VDD VSS CLK RST_N TSEL OVT VALID
+XBCK CLK VSS VSS VDD VDD CLKB sky130_fd_sc_hd__clkbuf_1
+XFRONT VDD VSS RESET SAMPLE CLEAR TSEL_Q CMP VB VH spelter_front
+
+ABIN [CLKB RST_N TSEL CMP] [DCLK DRSTN DTSEL DCMP] seq_adc
+ASEQ [DCMP DTSEL DRSTN DCLK] [DVALID DOVT DTSELQ DCLEAR DSAMPLE DRESET] seq_gates
+ABOUT [DRESET DSAMPLE DCLEAR DTSELQ DOVT DVALID] [RESET SAMPLE CLEAR TSEL_Q OVTI VALIDI] seq_dac
+.model seq_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+.model seq_dac dac_bridge(out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n)
+
+* the sequencer's input pins (kit liberty, tt) and wires, as in the
+* transistor netlist: nine clock pins, nine resets, one mux input each
+CPCK CLKB VSS 16f
+CPRS RST_N VSS 32f
+CPTS TSEL VSS 2f
+CPCM CMP VSS 2f
+CWCK CLKB VSS 15f
+CWRS RST_N VSS 10f
+CWTS TSEL VSS 2f
+CWCM CMP VSS 2f
+
+* pin drivers
+XBOV OVTI VSS VSS VDD VDD OVT sky130_fd_sc_hd__buf_2
+XBVA VALIDI VSS VSS VDD VDD VALID sky130_fd_sc_hd__buf_2
+.ends spelter_trip_cosim
