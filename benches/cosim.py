@@ -32,8 +32,6 @@ import periods  # noqa: E402
 import tripsearch as ts  # noqa: E402
 import wholecircuit as wc  # noqa: E402
 
-TOP = ROOT / "top" / "spelter_trip.spice"
-STIMULUS = ROOT / "benches" / "power_up.inc"
 STOP = 0.95e-3
 CYCLE = periods.CYCLE
 NAMES = ["ovt", "valid", "vdd", "idd"] + wc.SEQUENCER_NAMES
@@ -52,22 +50,9 @@ def env(name):
 
 
 def deck(header, netlist, cosim):
-    return (
-        "whole circuit from power-up, sequencer "
-        + ("co-simulated\n" if cosim else "as transistors\n")
-        + f".include {header}\n"
-        f".include {netlist}\n"
-        f".include {TOP}\n"
-        f".include {STIMULUS}\n"
-        + wc.top(cosim)
-        + ".control\n"
-        "set num_threads=1\n"
-        f"save {TRACE}\n"
-        + wc.tran("0.25u", STOP, cosim)
-        + f"wrdata trace.txt {TRACE}\n"
-        ".endc\n"
-        ".end\n"
-    )
+    title = "whole circuit from power-up, sequencer " + (
+        "co-simulated" if cosim else "as transistors")
+    return wc.power_up_deck(title, header, netlist, cosim, TRACE, STOP, "trace.txt")
 
 
 def simulate(header, netlist, folder, cosim):

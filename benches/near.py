@@ -21,8 +21,6 @@ import periods  # noqa: E402
 import tripsearch as ts  # noqa: E402
 import wholecircuit as wc  # noqa: E402
 
-TOP = ROOT / "top" / "spelter_trip.spice"
-STIMULUS = ROOT / "benches" / "power_up.inc"
 NAMES = ["ovt", "valid", "vdd"] + wc.SEQUENCER_NAMES
 TRACE = "v(ovt) v(valid) v(vdd) " + wc.SEQUENCER_PROBES
 CYCLE = ts.CLOCK_PERIOD
@@ -45,22 +43,8 @@ def env(name):
 def deck(header, netlist, temp):
     """Circuit and stimulus of benches/whole.sp (the header's supply and TSEL),
     sequencer co-simulated, at temp; the trace goes to near_trace.txt."""
-    return (
-        "near trip: whole circuit from power-up, sequencer co-simulated\n"
-        f".include {header}\n"
-        f".include {netlist}\n"
-        f".include {TOP}\n"
-        f".include {STIMULUS}\n"
-        f".temp {temp}\n"
-        + wc.top(cosim=True)
-        + ".control\n"
-        "set num_threads=1\n"
-        f"save {TRACE}\n"
-        + wc.tran("0.25u", STOP, cosim=True)
-        + f"wrdata near_trace.txt {TRACE}\n"
-        ".endc\n"
-        ".end\n"
-    )
+    return wc.power_up_deck("near trip: whole circuit from power-up, sequencer co-simulated",
+                            header, netlist, True, TRACE, STOP, "near_trace.txt", temp)
 
 
 # measures

@@ -103,7 +103,7 @@ def test_deck_sets_its_temperature_after_the_header():
     text = near.deck(Path("/h.spice"), Path("/n.spice"), 72.31)
     lines = text.splitlines()
     assert lines.index(".include /h.spice") < lines.index(".temp 72.31")
-    assert f".include {near.STIMULUS}" in lines
+    assert f".include {near.wc.STIMULUS}" in lines
     assert "xtop vdd 0 clk rst_n tsel ovt valid spelter_trip_cosim" in lines
     assert not any(line.startswith(".option") for line in lines)
     assert "tran 0.25u 1.000000e-03" in lines

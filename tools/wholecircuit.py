@@ -17,6 +17,10 @@ import tripsearch as ts
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM_VVP = ROOT / "build" / "seq" / "seq_cosim.vvp"
+TOP = ROOT / "top" / "spelter_trip.spice"
+# supply ramp, clock and rst_n of benches/whole.sp and benches/power.sp, from
+# the .param vdd and tsel of signoff's header
+STIMULUS = ROOT / "benches" / "power_up.inc"
 
 # the nets that the period check reads (tools/periods.py), under xtop
 SEQUENCER_PROBES = ("v(xtop.reset) v(xtop.sample) v(xtop.clear) "
@@ -50,3 +54,24 @@ def tran(step, stop, cosim):
     if cosim:
         return f"tran {step} {stop:.6e}\n"
     return f"tran {step} {stop:.6e} 0 {TRANSISTOR_MAX_STEP}\n"
+
+
+def power_up_deck(title, header, netlist, cosim, probes, stop, trace, temp=None):
+    """The circuit and stimulus of benches/whole.sp (cosim) or benches/power.sp,
+    from signoff's header and netlist, at temp where given; probes go to trace."""
+    return (
+        f"{title}\n"
+        f".include {header}\n"
+        f".include {netlist}\n"
+        f".include {TOP}\n"
+        f".include {STIMULUS}\n"
+        + (f".temp {temp}\n" if temp is not None else "")
+        + top(cosim)
+        + ".control\n"
+        "set num_threads=1\n"
+        f"save {probes}\n"
+        + tran("0.25u", stop, cosim)
+        + f"wrdata {trace} {probes}\n"
+        ".endc\n"
+        ".end\n"
+    )
