@@ -128,6 +128,26 @@ datasheet: layout-png routed
 	$(PYTHON) tools/plot_whole.py $(word 1,$(DATASHEET_RUNS))/tt_temp_50.0_tsel_0.0 \
 	  $(word 2,$(DATASHEET_RUNS))/tt_temp_125.0_tsel_1.0 -o doc/whole_tt.png
 
+# outside CI: each bench's CPU at tt (the rows' runs there, at most CPU_JOBS at
+# once), from the user and system time that /usr/bin/time gives signoff and its
+# children; the table goes to build/cpu/cpu.txt
+CPU_BENCHES := trip supply trip_mc headroom_trip whole_trip near cosim model whole power \
+  loop startup headroom seq flow lod
+CPU_JOBS ?= 4
+.PHONY: cpu
+cpu: build routed
+	mkdir -p build/cpu
+	printf '%-14s %10s\n' bench cpu_s > build/cpu/cpu.txt
+	for bench in $(CPU_BENCHES); do \
+	  rm -rf build/cpu/$$bench; \
+	  /usr/bin/time -f '%U %S' -o build/cpu/$$bench.time \
+	    $(SIGNOFF) sim -j $(CPU_JOBS) $(CONFIG) $$bench --corner tt --out build/cpu/$$bench \
+	    > build/cpu/$$bench.log 2>&1 || { tail -3 build/cpu/$$bench.log; exit 1; }; \
+	  awk -v b=$$bench '{ printf "%-14s %10.1f\n", b, $$1 + $$2 }' build/cpu/$$bench.time \
+	    >> build/cpu/cpu.txt; \
+	done
+	cat build/cpu/cpu.txt
+
 # outside CI: whole circuit with clk stopped two periods in cycle 0, 3 or 7, high or low
 stopped-clock: lod routed
 	$(SIGNOFF) sim -j 3 benches/review.toml stopped_clock --corner tt,ff_hot \

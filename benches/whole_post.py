@@ -4,8 +4,10 @@
 Runs after each run of the `whole`, `power` and `startup` decks (signoff's
 post script), in the run's folder $SIGNOFF_DIR. The deck writes its trace and no
 figure; this script first checks that RESET, SAMPLE and CLEAR keep their
-eight-cycle periods in order after VALID (tools/periods.py), and prints no
-figure when they don't, so that every row on the run fails.
+eight-cycle periods in order after VALID (tools/periods.py). When they don't, it
+prints periods_failed = 1 and no figure of the circuit, so that every row on the
+run counts an error and the periods rows fail; a missing or garbled trace gives
+no figure at all and exits 1.
 
     python3 benches/whole_post.py whole     # whole_trace.txt, co-simulated: OVT, VALID
     python3 benches/whole_post.py power     # whole_trace.txt, transistors: power too
@@ -120,11 +122,23 @@ def main(argv):
     try:
         times, signals = periods.read(path, names)
         vdd = float(np.max(signals["vdd"])) if "vdd" in signals else supply()
+    except ts.TraceError as error:
+        print(f"whole_post: {path}: {error}; no figures", file=sys.stderr)
+        return 1
+    try:
         checked = periods.check(times, signals, vdd)
+    except ts.TraceError as error:
+        # the sequencer out of its periods: the one figure that says so, and
+        # none that a row about the circuit could take
+        print(f"whole_post: {path}: {error}; no figures of the circuit", file=sys.stderr)
+        print("periods_failed = 1")
+        return 0
+    try:
         values = figures(times, signals, vdd, checked)
     except (ts.TraceError, mf.FitError) as error:
         print(f"whole_post: {path}: {error}; no figures", file=sys.stderr)
         return 1
+    print("periods_failed = 0")
     print(f"periods_checked = {checked['periods']}")
     for key, value in values.items():
         print(f"{key} = {value:.6g}")

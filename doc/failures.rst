@@ -313,6 +313,35 @@ Lost state on another machine at ff_hot, 40 C
   eight cycles there; the decks keep gear and the 100 ns maximum step. A
   reltol of 1e-4 was tried to cut CPU time and failed: VALID never rose.
 
+Period check refusing every co-simulated run
+  The first period check asked CLEAR to fall strictly before SAMPLE rose; it
+  refused every co-simulated ``whole`` run at tt (four of four, "CLEAR's last
+  fall at 622.360 us, after SAMPLE's rise"). Cause: in the gate netlist CLEAR
+  is decoded from the state flip-flops through a NOR and an inverter, and the
+  kit's Verilog models give only the flip-flops a delay, so CLEAR falls at the
+  instant SAMPLE rises; the strict order the analog blocks need is that of
+  the front end's own copies, which its AND gate keeps apart (CLEARP fell
+  0.22 ns before SAMPLEP rose). Fix: CLEAR may fall up to 2 ns after SAMPLE
+  rises; CLEARP must fall strictly before SAMPLEP rises.
+
+Planted slip counted as an error
+  The planted early-SAMPLE bug, co-simulated in the whole deck, voided every
+  function_hot run ("the next RESET rise 7.000 cycles on, not 8") but
+  signoff counted an error, not a caught fault (CI run of commit 901cb8c).
+  Cause: the post script printed no figure at all on a slip, and a fault is
+  caught only by a row that goes from met to missed. Fix: on a slip it prints
+  periods_failed = 1 and no figure of the circuit, so the function rows still
+  get no value and the own row periods_whole (at most 0) is missed.
+
+Routed netlist without its cells
+  The first ``cosim`` run on the routed sequencer stopped with "unknown
+  subckt ... sky130_fd_sc_hd__nor2_1". Cause: signoff includes a cell's
+  ``netlist`` as it is, and takes the kit's SPICE only for the cells listed in
+  the configuration, where with the gate netlist as the ``seq`` schematic it
+  had taken every cell that the schematic used. Fix: ``make routed`` appends
+  the kit's subcircuits of the cells that the routed netlist uses, less the
+  five that the configuration gives as the kit's extracted layouts.
+
 Trip search ending inside the window
   With the wrong-TSEL-group fault planted, the trip bench stopped with "still
   hot at lo = 55.0 C after 3 steps" at sf_hot, 1.62 V (CI run of commit
@@ -379,7 +408,7 @@ Stack offset for each K
 CI time
 -------
 
-Over the 45 minutes, three attempts
+Over the 45 minutes, three attempts, then a fourth
   1. Commit 8e4b3d1: the fold search on a coarser grid within each TSEL's
      range, the whole deck stopped at 0.95 ms, the datasheet's pictures out
      of CI. Its CI run took over 95 minutes: 59 whole-circuit transients of
@@ -392,6 +421,9 @@ Over the 45 minutes, three attempts
   3. Commit ecbcd90: the whole circuit's trip from four transients 0.5 C
      apart, two at a time for each TSEL, in place of the bisection. Its CI
      run took 69 minutes (4127 s), the spec check 49 of them, bound by CPU.
-  Open (``ci_time``): the CPU of the whole-circuit transients sets the
-  time, at the settings that the kit's flip-flops have needed (gear,
-  reltol 1e-5 and a 100 ns maximum step).
+  4. Commit 901cb8c: the whole-circuit runs about function co-simulate the
+     sequencer's gate netlist at ngspice's default tolerances; only the
+     power rows, the model's supply current and the co-simulation's own
+     check run the routed sequencer as transistors. Its CI run took 1775 s
+     (29.6 minutes, 143 CPU-minutes), the spec check 907 s, within the
+     specification's 30 minutes and the project's 45.
