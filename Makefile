@@ -47,10 +47,12 @@ deps:
 	$(PYTHON) -c "import pytest, numpy" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
+# the sequencer's bench at RTL and gate level side by side (their own files)
 tests: deps build
 	$(PYTHON) -m pytest -q tests
-	sh benches/seq.sh rtl check
-	sh benches/seq.sh gate check
+	sh benches/seq.sh rtl check & rtl=$$!; \
+	  sh benches/seq.sh gate check; gate=$$?; \
+	  wait $$rtl && test $$gate -eq 0
 
 test: tests
 
