@@ -51,13 +51,13 @@ First round
        larger corner shift cancels part of that of M3 + M5.
      - ``trip`` at all five corners; ``make vth-step`` (outside CI) shifts the
        NMOS vth0 by 0, +-15 and +-27 mV at tt (schematic, commit 1c94a60):
-       0.330 C/mV at TSEL=0 and 0.373 C/mV at TSEL=1, recorded in the
-       README.
+       0.330 C/mV at TSEL=0 and 0.373 C/mV at TSEL=1, recorded in Design
+       review runs.
    * - R4
      - The trip window budget added up to more than +-15 C.
      - serious
      - Budget re-allocated; process spread measured first.
-     - trip rows; dTc/dVth in the README.
+     - trip rows; dTc/dVth in Design review runs.
    * - R5
      - Mismatch of a small PMOS mirror alone takes sigma near the 4 C row.
      - serious
@@ -85,7 +85,8 @@ First round
        SAMPLE instant 1 C below each rising trip, every corner and both
        supply ends, in CI. In the CI run of commit aac9184 (core
        extracted) the least is 55.85 mV (TSEL=1, sf_hot, 1.62 V) and
-       91.11 mV at TSEL=0, above the 50 mV aim; the README has the table.
+       91.11 mV at TSEL=0, above the 50 mV aim; Detailed results, Headroom
+       at the trip, has the table of the present core.
    * - R8
      - Reset power: both branches run during RESET beside the pull-up.
      - minor
@@ -151,7 +152,7 @@ First round
      - Bracketed searches: rising trip inside the window first, falling trip
        from the rising one, trip_mc around the typical trip, the whole
        circuit's search around the front end's trip.
-     - CPU per bench and CI wall time in the README.
+     - CPU per bench and CI wall time in CPU time.
 
 Second round
 ------------
@@ -227,11 +228,12 @@ the trip, with leakage at 125 C, and with the clock stopped.
        50 mV at trip - 1 C. With the doubled current M4 is 40 x 1 um and M3
        42 x 1 um.
      - ``headroom_trip`` rows at every corner and both supply ends, on the
-       extracted core; figures in the README.
+       extracted core; figures in Detailed results.
    * - D2
      - CLK stopped in cycle 0, outside the clock contract, leaves RESET on.
      - minor
-     - The contract stands; the README states the currents.
+     - The contract stands; the datasheet's interface contract states the
+       currents.
      - ``make stopped-clock`` (R11).
    * - D3
      - At fs_cold the on-state VB 0.5 C below the trip clears the
@@ -366,13 +368,15 @@ trim and the hysteresis mode (T2, T3, T6 to T8) are the next step and stand in
        a 100 ns maximum step: gear alone still let the state flip-flop slip
        to seven-cycle periods at 75.02 C (``doc/failures.rst``). Both still
        lost the state at ff_hot, 40 C, TSEL=1 on another machine (CI run of
-       20cd02d); the sequencer's netlist now carries an estimated wire load of
+       20cd02d); the sequencer's netlist then took an estimated wire load of
        1 fF a pin, with which gear alone kept eight-cycle periods in that
-       deck here.
+       deck here. Since R4-1 and R4-2 the function runs co-simulate the
+       sequencer, and the transistor runs take the routed netlist with the
+       flow's wire capacitance, still under gear and the 100 ns step.
      - near_cold and near_hot rows: the whole circuit 2.5 C either side of
        the DC fold at every corner and both TSEL, each run void unless every
        sequencer period is eight cycles. The 73.5 C case read 1.00001 of VDD
-       without gear and 1.6e-5 with it (README, design review runs).
+       without gear and 1.6e-5 with it (Design review runs).
    * - D6
      - The model's ``break`` is rejected by the distribution's Icarus 12.
      - minor
@@ -399,7 +403,7 @@ trim and the hysteresis mode (T2, T3, T6 to T8) are the next step and stand in
      - Shared drains: VC between M6's fingers, VA between M5's, VB between
        M3's; K = 12 no longer needs nine more M6 units, so M6 is 150 um in
        all. VC now carries 27.6 um2 of drawn diffusion.
-     - D3 rerun (README, design review runs); VB during SAMPLE at 125 C in the CI
+     - D3 rerun (Design review runs); VB during SAMPLE at 125 C in the CI
        run's whole bench: 195 to 319 mV at TSEL=0 and 296 to 444 mV at
        TSEL=1 over the corners (257 mV at tt, TSEL=0, against 0.39 V on the
        earlier core).
@@ -460,9 +464,9 @@ trim and the hysteresis mode (T2, T3, T6 to T8) are the next step and stand in
      - The near rows take their temperatures from the DC fold; the fold
        search is a coarse grid and one fine window; the whole deck stops at
        0.95 ms; the datasheet's current sweep left CI.
-     - CI wall time in the README: 69 minutes for the run of commit
-       ecbcd90 (over 95 for 8e4b3d1), still over the 45; open
-       (``ci_time``).
+     - CI wall time: 69 minutes for the run of commit ecbcd90 (over 95 for
+       8e4b3d1); with the function runs co-simulated (R4-2), 1569 s for
+       the run of 13cce20 (CPU time).
    * - T6
      - HYST as a code offset clamps below code 5.
      - minor
@@ -479,3 +483,84 @@ trim and the hysteresis mode (T2, T3, T6 to T8) are the next step and stand in
      - ``tools/fold.py`` finds the DC fold by interpolation between sweeps
        0.25 C apart; the step rows come with the trim.
      - trim_step row; pending ``trim``.
+
+Review of the redrawn core and of its sign-off's cost
+-----------------------------------------------------
+
+The design at commit 8649eea ran CI on a clean clone in 37 minutes (211
+CPU-minutes) on one machine of 8 cores and in 69 on another. The review
+measured the drawn core's geometry on the GDS, ran operating points of the core
+and of single fingers, and ran the ``whole`` deck with the sequencer's gate
+netlist co-simulated. R4-3 to R4-5 bear on the trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - The transistor sequencer held its state in ngspice only under gear,
+       reltol 1e-5 and a 100 ns maximum step, and met hold only once a wire
+       load of 1 fF a pin was added; its netlist lacked the flow's clock tree
+       and hold buffers. Only ``near`` checked the sequencer's periods:
+       ``whole``, ``startup`` and ``whole_trip`` would have let a slip pass.
+     - serious
+     - The transistor runs take the routed netlist (``make routed``:
+       the flow's final netlist through ``tools/v2spice.py`` with each net's
+       capacitance from the flow's SPEF, 0.19 to 7.58 fF, and the clock-tree
+       and hold buffers). Every deck and bench that runs the sequencer, either
+       way, checks with ``tools/periods.py`` that RESET and SAMPLE keep
+       eight-cycle periods in order after VALID (SAMPLE never over RESET,
+       CLEAR off by SAMPLE's rise, CLEARP off before SAMPLEP rises) and
+       prints no figure when they don't.
+     - ``tests/test_periods.py`` (slipped to 7 and 9 cycles, an overlap,
+       CLEAR and CLEARP late, no SAMPLE, no or falling VALID, too few
+       periods, missing, garbled and short traces); planted fault
+       ``seq_sample_early_whole`` (the seven-cycle sequencer co-simulated:
+       OVT still reads hot, only the period check voids function_hot);
+       power and power_hot on the routed netlist: 0.557 / 0.684 uW at tt,
+       27 C and 0.322 / 0.403 uW at ff_hot, 125 C, periods checked (CI run
+       of 13cce20).
+   * - R4-2
+     - CPU: about 85 whole-circuit transients under the transistor
+       sequencer's settings made most of the spec check's 211 CPU-minutes.
+     - serious
+     - The function runs (``whole``, ``startup``, ``near``, ``whole_trip``)
+       co-simulate the synthesised gate netlist with the kit's Verilog
+       models in ngspice's d_cosim (Icarus), behind adc and dac bridges
+       into the kit cells of the front end, at ngspice's default
+       tolerances. The power rows take their own bench, ``power``, with the
+       routed sequencer as transistors; so does the model's supply current.
+     - Own rows cosim_match, cosim_match_ovt and cosim_match_valid (tt, both
+       TSEL, 27 and 125 C): the co-simulated and the transistor run of the
+       same deck agree on every RESET, SAMPLE and CLEAR edge within 0.1 us
+       over two periods after VALID, on OVT and on VALID within a cycle;
+       cosim_cpu_ratio (stretch). CI run of 13cce20: edges within 2.9 ns,
+       OVT within 1.2e-9 of VDD, VALID within 0.0001 cycle, the co-simulated
+       run at 0.058 of the transistor run's CPU (27 C, TSEL=0); CI in 1569 s
+       (CPU time).
+   * - R4-3
+     - The finest M3 trim segments (1.07 um) share no diffusion with M3 and
+       sit 3 to 19 mV off a wide finger at 75 C, a 15 mV spread over the
+       corners.
+     - serious (for the trim)
+     - Not yet: the trim step.
+     - trim_step row; pending ``trim``.
+   * - R4-4
+     - At ff_hot, 125 C the collapsed VB rests at 0.229 / 0.336 V against the
+       comparator's falling threshold of 0.441 V, fed by junction leakage of
+       M4's dummy and the VC and VD diffusions.
+     - minor
+     - Not yet: the dummies' gates and outer columns on VSS.
+     - collapsed_margin row; pending ``collapsed_margin``.
+   * - R4-5
+     - At TSEL=1 M5 is M5A's two fingers (12.5 um2) far apart; one code
+       trimmed at TSEL=0 leaves a TSEL=1 spread that would fail
+       trimmed_mc_t1.
+     - serious (for the trim)
+     - Not yet: M5A and M7B enlarged with the trim.
+     - trimmed_mc_t1 row; pending ``trim``.

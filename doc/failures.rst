@@ -425,5 +425,9 @@ Over the 45 minutes, three attempts, then a fourth
      sequencer's gate netlist at ngspice's default tolerances; only the
      power rows, the model's supply current and the co-simulation's own
      check run the routed sequencer as transistors. Its CI run took 1775 s
-     (29.6 minutes, 143 CPU-minutes), the spec check 907 s, within the
-     specification's 30 minutes and the project's 45.
+     (29.6 minutes), the spec check 907 s; the next, of commit 7ae1d94,
+     1804 s (152 CPU-minutes), over the specification's 30 minutes by 4 s.
+     Commit 13cce20 runs the sequencer's flow beside the tests and its RTL
+     and gate benches side by side, and takes the CPU-ratio row from a run
+     that the match rows make anyway: its CI run took 1569 s (26.2 minutes,
+     138 CPU-minutes), the spec check 861 s.

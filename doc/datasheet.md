@@ -2,7 +2,7 @@
 
 spelter_trip is an over-temperature switch for a SKY130 microcontroller. Its output
 OVT rises when the die passes a trip temperature of nominally 75 C (TSEL=0) or 100 C
-(TSEL=1), and the whole block draws 0.552 uW (TSEL=0) and 0.679 uW (TSEL=1) at 1.8 V
+(TSEL=1), and the whole block draws 0.557 uW (TSEL=0) and 0.684 uW (TSEL=1) at 1.8 V
 and 27 C. It
 runs from 1.62 to 1.98 V over -20 to 125 C on a 32.768 kHz clock, and is built from the
 kit's 1.8 V devices and its standard cells. All figures are before trim.
@@ -76,18 +76,23 @@ cycle, and OVT is 0 while VALID is 0.
 
 ## Electrical characteristics
 
-Figures are from the CI run of commit ecbcd90 (`.ci/run` on a clean clone), unless
+Figures are from the CI run of commit 13cce20 (`.ci/run` on a clean clone), unless
 a row names another run. The core (ctscore) is its drawn layout, extracted with
 capacitance only and with each finger's sa and sb, and the kit's cells of the front end
 and the top level are their own layouts, extracted; the sample-and-hold and the
-comparator are simulated from their schematics with estimated wire loads, and the
-sequencer as the kit's cell SPICE. Min and max are taken over the five corners (tt
+comparator are simulated from their schematics with estimated wire loads. The
+sequencer is its routed netlist of the kit's cells, with each net's capacitance from
+the flow's SPEF, where the supply power is measured (bench `power`), and its gate
+netlist co-simulated in Icarus where the rows are about function (OVT, VALID, the
+trips of the whole circuit, start-up); the co-simulated runs leave out the logic's own
+current. Min and max are taken over the five corners (tt
 27 C 1.8 V, ss_cold -20 C 1.62 V, ff_hot 125 C 1.98 V, fs_cold -20 C 1.62 V, sf_hot
 125 C 1.98 V, the trip searches setting their own temperature and both supply ends),
 typ is tt; where typ holds two figures for the trips they are at 1.62 V / 1.98 V. The
 comparator margin comes from `benches/review_core.toml` on the redrawn core before its
-last centring (M7B at 9.75 um, the TSEL=1 trips 1.4 C higher); the power at 40 C and
-125 C and the RESET-cycle current from the `whole` bench of the CI run.
+last centring (M7B at 9.75 um, the TSEL=1 trips 1.4 C higher); the power at 27 C and at
+125 C on the fast corner and the RESET-cycle current from the `power` bench of the CI
+run, the power less the logic's at 40 and 125 C from its `whole` bench.
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
@@ -99,13 +104,14 @@ last centring (M7B at 9.75 um, the TSEL=1 trips 1.4 C higher); the power at 40 C
 | trip shift from 1.62 to 1.98 V, TSEL=0 / TSEL=1 | tt | | 0.47 / 0.47 | | C |
 | trip sigma, 30 mismatch samples, TSEL=0 / TSEL=1 | tt | | 1.70 / 1.30 | | C |
 | whole-circuit rising trip, TSEL=0 / TSEL=1 | tt, 1.8 V | | 75.23 / 99.77 | | C |
-| supply power, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.552 / 0.679 | 2 (limit) | uW |
-| supply power, TSEL=0 / TSEL=1 | 40 C, 1.62 to 1.98 V, five corners | 0.367 / 0.473 | 0.494 / 0.621 | 0.660 / 0.812 | uW |
-| supply power, TSEL=0 / TSEL=1 | 125 C, 1.62 to 1.98 V, five corners | 0.097 / 0.119 | 0.154 / 0.186 | 0.298 / 0.381 | uW |
-| mean supply current in the RESET cycle, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 770 / 762 | | nA |
-| OVT below the trip (40 C), highest after RST_N release | five corners | | | 7.39e-6 | of VDD |
-| OVT above the trip (125 C), lowest after VALID | five corners | 0.999994 | | | of VDD |
-| OVT 2.5 C below the core's DC fold, highest after RST_N release, each TSEL | five corners | | | 7.97e-6 | of VDD |
+| supply power, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 0.557 / 0.684 | 2 (limit) | uW |
+| supply power, TSEL=0 / TSEL=1 | 125 C, 1.98 V, ff_hot | | | 0.322 / 0.403 | uW |
+| supply power less the sequencer's logic, TSEL=0 / TSEL=1 | 40 C, each corner's supply, five corners | 0.359 / 0.465 | 0.484 / 0.611 | 0.645 / 0.797 | uW |
+| supply power less the sequencer's logic, TSEL=0 / TSEL=1 | 125 C, each corner's supply, five corners | 0.088 / 0.111 | 0.139 / 0.170 | 0.221 / 0.307 | uW |
+| mean supply current in the RESET cycle, TSEL=0 / TSEL=1 | 27 C, 1.8 V, tt | | 778 / 770 | | nA |
+| OVT below the trip (40 C), highest after RST_N release | five corners | | | 5.4e-9 | of VDD |
+| OVT above the trip (125 C), lowest after VALID | five corners | 1.000 | | | of VDD |
+| OVT 2.5 C below the core's DC fold, highest after RST_N release, each TSEL | five corners | | | 1.6e-7 | of VDD |
 | OVT 2.5 C above the core's DC fold, lowest after VALID, each TSEL | five corners | 0.99999 | | | of VDD |
 | start-up from all nodes at 0 V: held VB, first period over third | -20 C, 1.62 V, five corners | 1.000 | | | |
 | self-bias loop: peak return ratio | 40 C, TSEL=0, five corners | 0.305 | 0.343 | 0.396 | |
@@ -121,20 +127,26 @@ last centring (M7B at 9.75 um, the TSEL=1 trips 1.4 C higher); the power at 40 C
 ## Curves
 
 Rising and falling trips by corner and supply, both TSEL (`tools/plot_trips.py` on the
-report of the CI run of commit ecbcd90; the lower panel gives the falling trip less the
+report of the CI run of commit 13cce20; the lower panel gives the falling trip less the
 rising one):
 
 ![trips by corner](trips.png)
 
-The whole circuit from power-up at tt: VB, the held voltage VH, OVT and VALID at 40 C
-(TSEL=0) and 125 C (TSEL=1), from two runs of the `whole` bench in the same CI run
+The whole circuit from power-up at tt: VB, the held voltage VH, OVT and VALID at 50 C
+(TSEL=0) and 125 C (TSEL=1), from two runs of the current sweep below
 (`tools/plot_whole.py`):
 
 ![whole circuit at tt](whole_tt.png)
 
-The supply current against temperature (`make datasheet`, 16 whole-circuit transients
-at tt) has not been drawn for the present core; the table above gives the power at
-27, 40 and 125 C.
+The supply current against temperature at tt, 1.8 V, both TSEL, -20 to 125 C: the mean
+over a settled reset period of the `power` deck (every block and the routed sequencer
+as transistors), 20 transients of `make datasheet` at commit 13cce20, with the
+whole-circuit trips of the CI run's report (`tools/plot_current.py`). Below its trip
+the core's on-state current falls with temperature, 423 to 149 nA (TSEL=0, -20 to
+75 C) and 504 to 177 nA (TSEL=1, -20 to 97 C); above it the core has collapsed and
+87 to 130 nA remain (the RESET cycle, the comparator and the logic):
+
+![supply current at tt](current_tt.png)
 
 ## Real-number model
 
@@ -158,9 +170,9 @@ offset and M7's beta are taken for each K, since K = 12 runs M5 at four times th
 density and M7 at twice the length. In the CI run the model's rising trip landed
 on the same step of the search as the transistors' at every corner and both TSEL but
 ff_hot, where it lay one step (0.47 C) lower at both TSEL; the rows allow 2 C. At tt and
-27 C the model's supply current is 284.0 nA (TSEL=0) and 394.0 nA (TSEL=1), 0.927 and
-1.045 of the whole circuit's (306.6 and 377.1 nA in the bench's own whole-circuit
-transients).
+27 C the model's supply current is 286.8 nA (TSEL=0) and 396.7 nA (TSEL=1), 0.927 and
+1.045 of the whole circuit's (309.3 and 379.8 nA in the bench's own whole-circuit
+transients, the routed sequencer as transistors).
 
 ## Layout
 
@@ -187,7 +199,8 @@ with a 5 % derate.
   the rising one at every corner.
 - ngspice's devices are silent in transient and no noise estimate of the trip is given.
 - The sample-and-hold and the comparator are simulated from their schematics with
-  estimated wire loads and without diffusion lengths, and the sequencer from its
-  netlist of kit cells with an estimated wire load of 1 fF a pin; only the core and the
-  kit's cells of the front end and the top level are extracted.
+  estimated wire loads and without diffusion lengths, and the sequencer as its routed
+  netlist of the kit's cell SPICE with the flow's wire capacitance (supply power) or
+  as its gate netlist co-simulated (function); only the core and the kit's cells of
+  the front end and the top level are extracted.
 - The trip window is before trim; a pin-programmed trim is later work.
