@@ -511,8 +511,8 @@ netlist co-simulated. R4-3 to R4-5 bear on the trim, which is not built yet.
      - serious
      - The transistor runs take the routed netlist (``make routed``:
        the flow's final netlist through ``tools/v2spice.py`` with each net's
-       capacitance from the flow's SPEF, 0.19 to 7.58 fF, and the clock-tree
-       and hold buffers). Every deck and bench that runs the sequencer, either
+       capacitance from the flow's SPEF, 0.19 to 7.58 fF in the CI run of
+       13cce20, and the clock-tree and hold buffers). Every deck and bench that runs the sequencer, either
        way, checks with ``tools/periods.py`` that RESET and SAMPLE keep
        eight-cycle periods in order after VALID (SAMPLE never over RESET,
        CLEAR off by SAMPLE's rise, CLEARP off before SAMPLEP rises) and

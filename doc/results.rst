@@ -241,10 +241,10 @@ two ways (``tools/wholecircuit.py``):
   after ``make flow``: the flow's final netlist through ``tools/v2spice.py``,
   with its clock tree of three clkbuf_4 and its three hold buffers, each net
   loaded by its total capacitance in the flow's SPEF, 0.19 to 7.58 fF, 79.8 fF
-  in all), under reltol 1e-5, ``method=gear`` and a 100 ns maximum step, which
+  in all in the CI run of 13cce20), under reltol 1e-5, ``method=gear`` and a 100 ns maximum step, which
   the kit's flip-flops need in ngspice (Design failures, Sequencer). A
   co-simulated run leaves out the logic's own current, about 14 nW at tt,
-  27 C and about 80 nW at ff_hot, 125 C.
+  27 C and about 80 nW at ff_hot, 125 C (the review of commit 8649eea).
 
 Every deck and bench that runs the sequencer, either way, checks its periods
 (``tools/periods.py``): from the RESET rise before VALID, every whole period to
