@@ -65,10 +65,7 @@ def simulate(header, netlist, folder, cosim):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     times, signals = periods.read(folder / "trace.txt", NAMES)
     vdd = float(np.max(signals["vdd"]))
-    try:
-        checked = periods.check(times, signals, vdd)
-    except ts.TraceError as error:
-        raise ts.TraceError(f"{folder}: {error}")
+    checked = periods.check(times, signals, vdd, where=folder)
     return times, signals, vdd, checked, cpu
 
 

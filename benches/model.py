@@ -226,10 +226,7 @@ class Blocks:
         folder = self.run(name, self.deck(name.replace("_", " "), body, top=True), [temp])
         times, signals = periods.read(folder / "supply.txt",
                                       ["valid", "idd"] + wc.SEQUENCER_NAMES)
-        try:
-            periods.check(times, signals, vdd)
-        except ts.TraceError as error:
-            raise ts.TraceError(f"{folder}: {error}")
+        periods.check(times, signals, vdd, where=folder)
         return settled_current(times, signals["valid"], -signals["idd"], vdd)
 
 

@@ -100,10 +100,7 @@ def simulate(header, netlist, folder, temp, vdd):
     supply = float(np.max(s["vdd"]))
     if abs(supply - vdd) > 1e-3 * vdd:
         raise ts.TraceError(f"{folder}: supply {supply:.4g} V, not the corner's {vdd} V")
-    try:
-        periods.check(times, s, supply)
-    except ts.TraceError as error:
-        raise ts.TraceError(f"{folder}: {error}")
+    periods.check(times, s, supply, where=folder)
     return times, s["ovt"], s["valid"], supply
 
 

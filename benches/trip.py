@@ -197,10 +197,7 @@ class Bench:
             text, stop = self.deck_whole(temp, vdd, tsel, loads)
             folder = self.run(text, temp)
             times, signals = periods.read(folder / "trace.txt", WHOLE_NAMES)
-            try:
-                checked = periods.check(times, signals, vdd, periods=loads - 1)
-            except ts.TraceError as error:
-                raise ts.TraceError(f"{folder}: {error}")
+            checked = periods.check(times, signals, vdd, periods=loads - 1, where=folder)
             first = checked["valid_at"] + 0.5 * CYCLE
             instants = [t for t in ts.load_instants(first, PERIOD, loads) if t < stop]
             return instants, ts.decisions(times, signals["ovt"], instants, vdd)

@@ -97,6 +97,12 @@ def test_bad_periods_fail(name, message):
         check(name)
 
 
+def test_where_leads_the_message():
+    times, signals = periods.read(CASES / "periods_slip7.dat", NAMES)
+    with pytest.raises(ts.TraceError, match=r"^run007: period 2 .* 7\.000 cycles on"):
+        periods.check(times, signals, VDD, where="run007")
+
+
 def made(valid_at=12.5, index=None, change=None):
     """The good case in memory, VALID rising at valid_at cycles and change made
     to the period edges[index] (2 is the second checked period)."""

@@ -139,10 +139,20 @@ def period(start, edges):
     return end
 
 
-def check(times, signals, vdd, periods=2):
+def check(times, signals, vdd, periods=2, where=None):
     """Every whole period from the RESET rise before VALID's first rise to the end
-    of the trace in order, else ts.TraceError. Returns the first VALID rise, the
-    RESET rises that start and end the checked periods, and their count."""
+    of the trace in order, else ts.TraceError (its message led by where, the run's
+    folder, when given). Returns the first VALID rise, the RESET rises that start
+    and end the checked periods, and their count."""
+    try:
+        return check_periods(times, signals, vdd, periods)
+    except ts.TraceError as error:
+        if where is None:
+            raise
+        raise ts.TraceError(f"{where}: {error}") from None
+
+
+def check_periods(times, signals, vdd, periods):
     if vdd <= 0 or periods < 1:
         raise ValueError(f"need vdd > 0 and periods >= 1, got {vdd} and {periods}")
     missing = [name for name in REQUIRED if name not in signals]
