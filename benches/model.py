@@ -55,6 +55,12 @@ TRIANGLE = [(0.0, 0.2), (50e-6, 0.2), (1.05e-3, 0.9), (1.15e-3, 0.9),
 PULL_UP_AT = 0.6
 WHOLE_STOP = 1.25e-3
 RELEASE_CYCLES = 3.3
+# the late reset (the probe's +late_reset=1): RST_N high from time 0, asserted
+# 1 us later for three cycles; the loads are read at room temperature and this
+# far above the model's own rising trip
+LATE_RESET_COLD = 27.0
+LATE_RESET_ABOVE = 5.0
+LATE_RESET_LOADS = 4
 
 
 class ModelError(Exception):
@@ -390,6 +396,12 @@ class Model:
         lo, hi = ts.widen(probe, lo, hi, step, 3)
         return ts.bisect(probe, lo, hi, resolution, max_runs)
 
+    def late_reset(self, temp, tsel, vdd):
+        """OVT at each load after VALID with RST_N asserted only 1 us after
+        the start."""
+        return read_loads(self.run(f"+temp={temp}", f"+tsel={tsel}", f"+vdd={vdd}",
+                                   f"+loads={LATE_RESET_LOADS}", "+late_reset=1"))
+
     def trip_c(self, tsel, vdd):
         return read_figure(self.run("+temp=27", f"+tsel={tsel}", f"+vdd={vdd}",
                                     "+loads=2"), "trip_c")
@@ -415,6 +427,24 @@ def read_loads(text):
     if len(decs) < 2:
         raise ModelError(f"{len(decs)} valid loads in the model's output")
     return decs
+
+
+def wrong_loads(decisions, hot):
+    """Loads that read other than hot (True) or cold (False)."""
+    return sum(1 for decision in decisions if decision != hot)
+
+
+def late_reset_misses(model, rises, vdd):
+    """Loads read and loads read wrong under the late reset, each TSEL at
+    room temperature and above the model's own rising trip."""
+    read = wrong = 0
+    for tsel in (0, 1):
+        for temp, hot in ((LATE_RESET_COLD, False),
+                          (round(rises[tsel] + LATE_RESET_ABOVE, 3), True)):
+            decisions = model.late_reset(temp, tsel, vdd)
+            read += len(decisions)
+            wrong += wrong_loads(decisions, hot)
+    return read, wrong
 
 
 def read_figure(text, name):
@@ -511,6 +541,9 @@ def main():
         print(f"model_trip_t{tsel}_c = {model.trip_c(tsel, vdd):.2f}")
         rises[tsel] = model.rising(tsel, vdd, *trip.WINDOW[tsel])
         print(f"model_rise_t{tsel}_c = {rises[tsel]:.2f}")
+    read, wrong = late_reset_misses(model, rises, vdd)
+    print(f"late_reset_loads = {read}")
+    print(f"late_reset_wrong_loads = {wrong}")
     print(f"model_runs = {model.count}")
 
     def transistors(tsel):

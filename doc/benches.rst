@@ -44,11 +44,13 @@ row naming its bench: what each bench runs and what it prints.
      - fold_c, cold_ovt_max_frac, hot_ovt_min_frac
    * - model
      - ``benches/model.py``: block sweeps and transients, fit, the model's trip
-       in Icarus, the transistors' trip; at tt the supply current against a
-       whole-circuit transient (routed sequencer as transistors, periods
-       checked) and one of the logic alone
-     - err_t0_c, err_t1_c, model_rise_tN_c, rise_tN_c, the fitted parameters,
-       model_idd_tN_na, whole_idd_tN_na, idd_ratio_tN
+       in Icarus, the model's loads with RST_N first asserted 1 us after the
+       start (27 C and 5 C above its trip, each TSEL), the transistors' trip;
+       at tt the supply current against a whole-circuit transient (routed
+       sequencer as transistors, periods checked) and one of the logic alone
+     - err_t0_c, err_t1_c, model_rise_tN_c, rise_tN_c, late_reset_loads,
+       late_reset_wrong_loads, the fitted parameters, model_idd_tN_na,
+       whole_idd_tN_na, idd_ratio_tN
    * - whole
      - ``benches/whole.sp``, whole circuit from power-up, sequencer
        co-simulated; post script ``benches/whole_post.py whole``: the period

@@ -564,3 +564,22 @@ netlist co-simulated. R4-3 to R4-5 bear on the trim, which is not built yet.
      - serious (for the trim)
      - Not yet: M5A and M7B enlarged with the trim.
      - trimmed_mc_t1 row; pending ``trim``.
+
+Findings on the design of commit 2dba555
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R5-1
+     - Model: RST_N first asserted after the model's first step turned VB
+       into NaN; OVT then read 1 at every temperature.
+     - serious
+     - The front end steps only while the strobes and TSEL_Q are known.
+     - Own row model_late_reset, every corner.

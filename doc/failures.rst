@@ -405,6 +405,26 @@ Stack offset for each K
   n VT ln 4. Fix: the stack's offset v0 and M7's beta are fitted for each K
   (beta7_k12 / beta7_k3 = 0.50 at tt, as M7's doubled length gives).
 
+RST_N asserted after the model's first step
+  With RST_N high at the start and asserted 1 us later for three cycles,
+  the model read OVT 1 at every load after VALID at 27 C, both TSEL, and
+  its VB and held voltage read NaN from before the reset on; the circuit on
+  transistors recovers with the first RESET cycle after the release. Cause:
+  the front end stepped its node every 250 ns from time 0 while the
+  sequencer's outputs were still unknown. An unknown TSEL_Q made each
+  choice of a K's parameters 0.0, so n7 was 0, M7's current divided by
+  zero and VB became NaN, which no later step, clamp or RESET cleared, and
+  CMP stayed 1. The benches had missed it because each asserted RST_N
+  before the first step (the probe at time 0, the sequencer's bench at
+  100 ns). Fix: the front end steps only while RESET, SAMPLE, CLEAR and
+  TSEL_Q are known, and CMP is unknown until then. The own row
+  model_late_reset counts the loads that read wrong under the late reset;
+  ``signoff sim signoff/spelter_trip.toml model --corner ss_cold`` gave 8
+  of 16 (the 27 C loads) before the fix and 0 after it, with the model's
+  trips unchanged (77.11 and 102.11 C). With RST_N asserted at time 0 the
+  probe's loads, sampled VB and supply current at the typical defaults are
+  the same before and after the fix, to the last printed digit.
+
 CI time
 -------
 

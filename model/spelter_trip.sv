@@ -298,7 +298,12 @@ module spelter_front_model (
 
   assign trip_c = tsel_q ? trip_k12 : trip_k3;
 
-  always #(STEP_NS) begin
+  // the node steps only while the strobes and tsel_q are known. An unknown
+  // one (the sequencer before its first rst_n, or an unknown TSEL) picks no
+  // k and no switch state: vb, the held voltage and idd keep their values
+  // and cmp is unknown until the next known step
+  always #(STEP_NS) if ((^{reset, sample, clear, tsel_q}) === 1'bx) cmp = 1'bx;
+  else begin
     c_vb = tsel_q ? c_vb_k12 : c_vb_k3;
 
     // charge sharing as sample closes, pedestal as it opens

@@ -3,16 +3,20 @@
 // probe for the trip search: prints "load TIME_NS OVT VALID" a quarter cycle
 // after each clk fall in cycle 0, then trip_c, and with +average=1 the mean
 // supply current over the last period (idd_na); +trace=1 adds "sample TIME_NS
-// VB" as each sample opens
+// VB" as each sample opens. RST_N is low from time 0 and released after 2.3
+// cycles; with +late_reset=1 it is high from time 0, so the sequencer's
+// outputs are unknown while the front end steps, and is asserted 1 us later
+// for three cycles
 module spelter_trip_probe;
 
   localparam real CYCLE_NS = 1.0e9 / 32768.0;
+  localparam real LATE_RESET_NS = 1000.0;
 
   logic clk, rst_n, tsel;
   logic ovt, valid;
   real temp_c, vdd, trip_c, idd;
   real charge, start;
-  int loads, seen, averaging, tracing, tsel_arg;
+  int loads, seen, averaging, tracing, tsel_arg, late_reset;
 
   spelter_trip_model dut (
     .CLK(clk), .RST_N(rst_n), .TSEL(tsel), .OVT(ovt), .VALID(valid),
@@ -30,12 +34,19 @@ module spelter_trip_probe;
     if (!$value$plusargs("loads=%d", loads)) loads = 4;
     if (!$value$plusargs("average=%d", averaging)) averaging = 0;
     if (!$value$plusargs("trace=%d", tracing)) tracing = 0;
+    if (!$value$plusargs("late_reset=%d", late_reset)) late_reset = 0;
     tsel = tsel_arg[0];
     clk = 1'b0;
-    rst_n = 1'b0;
     seen = 0;
     charge = 0.0;
-    #(2.3 * CYCLE_NS) rst_n = 1'b1;
+    if (late_reset) begin
+      rst_n = 1'b1;
+      #(LATE_RESET_NS) rst_n = 1'b0;
+      #(3.0 * CYCLE_NS) rst_n = 1'b1;
+    end else begin
+      rst_n = 1'b0;
+      #(2.3 * CYCLE_NS) rst_n = 1'b1;
+    end
   end
 
   always #(CYCLE_NS / 2.0) clk = ~clk;

@@ -384,6 +384,40 @@ def test_read_loads_refuses_bad_output(name):
         bench.read_loads((CASES / name).read_text())
 
 
+class FakeModel:
+    """Stands in for the Icarus model: reads hot above a fixed temperature,
+    or hot everywhere when poisoned."""
+
+    def __init__(self, trip, poisoned=False):
+        self.trip = trip
+        self.poisoned = poisoned
+        self.calls = []
+
+    def late_reset(self, temp, tsel, vdd):
+        self.calls.append((temp, tsel, vdd))
+        return [self.poisoned or temp > self.trip[tsel]] * bench.LATE_RESET_LOADS
+
+
+def test_wrong_loads_counts_against_the_expected_reading():
+    assert bench.wrong_loads([False, False, True], hot=False) == 1
+    assert bench.wrong_loads([False, False, True], hot=True) == 2
+    assert bench.wrong_loads([], hot=True) == 0
+
+
+def test_late_reset_reads_cold_and_hot_at_each_tsel():
+    model = FakeModel({0: 75.0, 1: 100.0})
+    read, wrong = bench.late_reset_misses(model, {0: 75.2, 1: 99.8}, 1.8)
+    assert (read, wrong) == (4 * bench.LATE_RESET_LOADS, 0)
+    assert sorted(model.calls) == [(27.0, 0, 1.8), (27.0, 1, 1.8),
+                                   (80.2, 0, 1.8), (104.8, 1, 1.8)]
+
+
+def test_late_reset_counts_a_model_hot_at_room_temperature():
+    model = FakeModel({0: 75.0, 1: 100.0}, poisoned=True)
+    read, wrong = bench.late_reset_misses(model, {0: 75.2, 1: 99.8}, 1.8)
+    assert (read, wrong) == (4 * bench.LATE_RESET_LOADS, 2 * bench.LATE_RESET_LOADS)
+
+
 def test_read_figure_missing():
     with pytest.raises(bench.ModelError):
         bench.read_figure("load 1 0 1\n", "idd_na")

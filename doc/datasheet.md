@@ -159,7 +159,10 @@ trip temperature for the present TSEL) and `idd` (the supply current). The front
 ln(I / I0), M7 in moderate inversion with Vd = nd VT ln K under M6, the fold where the
 loop's on-state vanishes, the collapse of the node VB after reset through an effective
 capacitance (the period term), the sample-and-hold with its pedestal and clear, and the
-comparator's thresholds and currents.
+comparator's thresholds and currents. The front end steps only while RESET, SAMPLE,
+CLEAR and TSEL_Q are known: before the sequencer's first RST_N, or with TSEL unknown,
+VB, the held voltage and `idd` keep their values and CMP is unknown, so RST_N may be
+asserted first at any time after the start.
 
 Its parameters are fitted at each corner by the `model` bench from block simulations of
 the same corner (open-loop sweeps of the extracted core, comparator sweeps, collapse
