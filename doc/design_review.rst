@@ -583,3 +583,9 @@ Findings on the design of commit 2dba555
      - serious
      - The front end steps only while the strobes and TSEL_Q are known.
      - Own row model_late_reset, every corner.
+   * - R5-2
+     - The datasheet said the block draws only leakage while RST_N is low;
+       the core and comparator keep drawing current.
+     - minor
+     - Interface contract corrected.
+     - None: a correction of the datasheet.

@@ -50,7 +50,8 @@ cycle, and OVT is 0 while VALID is 0.
   on the edge that starts it. VALID and the first result come 8.5 cycles later, on
   CLK's falling edge.
 - While RST_N is low, RESET, CLEAR, SAMPLE, OVT and VALID are 0, so CLK may be stopped
-  then and the block draws only leakage.
+  then. RST_N does not power the block down: the core keeps the state it had and the
+  comparator keeps reading the held node, so both keep drawing current.
 - TSEL latency. TSEL is registered at the start of each period, so OVT may reflect the
   old TSEL for up to 16.5 clock cycles (504 us) after TSEL changes. Firmware must wait
   that long before it acts on OVT for the new selection. In the whole circuit at 90 C
