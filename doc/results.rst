@@ -192,7 +192,10 @@ the same step of the search as the transistors' at every corner and both TSEL
 but ff_hot, where it lay one step (0.47 C) lower at both TSEL; the rows allow
 2 C. At tt and 27 C the model's supply current is 284.0 nA (TSEL=0) and
 394.0 nA (TSEL=1), 0.927 and 1.045 of the whole circuit's (306.6 and 377.1 nA
-in the bench's own whole-circuit transients).
+in the bench's own whole-circuit transients). With RST_N high from the start and
+asserted 1 us later for three cycles, none of the model's 16 loads a corner (four
+after VALID at 27 C and at 5 C above its own rising trip, each TSEL) read wrong at
+any corner (own row model_late_reset, CI run of ed834ff).
 
 Sequencer
 ---------

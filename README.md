@@ -100,6 +100,7 @@ of its spec check met and its four planted faults caught.
 | headroom 1 C below the trip (own rows), TSEL=0 / TSEL=1 | >= 0 mV | 86.6 / 69.8 mV | sf_hot 1.62 V / ss_cold 1.62 V | 86.6 to 122.0 / 69.8 to 88.8 mV | sh, schmitt | headroom_trip |
 | model's trip against the transistors', TSEL=0 | <= 2 C | 0.47 C | ff_hot | 0.00 to 0.47 C | sh, schmitt | model |
 | model's trip against the transistors', TSEL=1 | <= 2 C | 0.47 C | ff_hot | 0.00 to 0.47 C | sh, schmitt | model |
+| model with RST_N first asserted 1 us after the start (own row; CI run of ed834ff), OVT loads read wrong of 16 | 0 | 0 | every corner | 0 | sh, schmitt | model |
 | sequencer bench failures | 0 | 0 | Icarus | 279 periods checked | (logic) | seq |
 | sequencer unknown outputs after reset | 0 | 0 | Icarus | | (logic) | seq |
 | routed sequencer, setup slack, slow / fast | >= 0 ns | 13731.5 / 13732.4 ns | | | (logic) | flow |
