@@ -377,8 +377,9 @@ class Model:
             raise ModelError(f"{log}: vvp exit {result.returncode}")
         return result.stdout
 
-    def decisions(self, temp, tsel, vdd, loads):
-        text = self.run(f"+temp={temp}", f"+tsel={tsel}", f"+vdd={vdd}", f"+loads={loads}")
+    def decisions(self, temp, tsel, vdd, loads, *extra):
+        text = self.run(f"+temp={temp}", f"+tsel={tsel}", f"+vdd={vdd}", f"+loads={loads}",
+                        *extra)
         return read_loads(text)
 
     def probe(self, temp, tsel, vdd):
@@ -399,8 +400,7 @@ class Model:
     def late_reset(self, temp, tsel, vdd):
         """OVT at each load after VALID with RST_N asserted only 1 us after
         the start."""
-        return read_loads(self.run(f"+temp={temp}", f"+tsel={tsel}", f"+vdd={vdd}",
-                                   f"+loads={LATE_RESET_LOADS}", "+late_reset=1"))
+        return self.decisions(temp, tsel, vdd, LATE_RESET_LOADS, "+late_reset=1")
 
     def trip_c(self, tsel, vdd):
         return read_figure(self.run("+temp=27", f"+tsel={tsel}", f"+vdd={vdd}",
