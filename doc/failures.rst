@@ -419,11 +419,13 @@ RST_N asserted after the model's first step
   100 ns). Fix: the front end steps only while RESET, SAMPLE, CLEAR and
   TSEL_Q are known, and CMP is unknown until then. The own row
   model_late_reset counts the loads that read wrong under the late reset;
-  ``signoff sim signoff/spelter_trip.toml model --corner ss_cold`` gave 8
-  of 16 (the 27 C loads) before the fix and 0 after it, with the model's
-  trips unchanged (77.11 and 102.11 C). With RST_N asserted at time 0 the
-  probe's loads, sampled VB and supply current at the typical defaults are
-  the same before and after the fix, to the last printed digit.
+  ``signoff sim signoff/spelter_trip.toml model --corner ss_cold``
+  (2026-12-26, the bench of commit 2c179c2 on the model before and after
+  its fix) gave 8 of 16 (the 27 C loads) before the fix and 0 after it,
+  with the model's trips unchanged (77.11 and 102.11 C). With RST_N
+  asserted at time 0 the probe's output at the typical defaults (27 C, both
+  TSEL, with the supply average and the VB trace, Icarus 13, same day) is
+  the same before and after the fix, byte for byte.
 
 CI time
 -------
