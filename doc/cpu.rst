@@ -14,7 +14,10 @@ minutes, spelter_trip's spec check 861 s (43 items; its last file was written
 most of them the wrong-TSEL-group fault's trip searches at every corner. A machine of two cores has 240 CPU-minutes in CI's 120; this run
 needed 138. The run of commit 094a7c9, which only moved the period check's
 error message into ``tools/periods.py``, ended SIGNOFF PASS on both
-configurations in 1581 s (135.7 CPU-minutes of user time).
+configurations in 1581 s (135.7 CPU-minutes of user time). The run of commit
+268e1dd, on a clone beside the project with the lock compared, which added the
+model's late-reset row (four Icarus probe runs a corner), took 1750 s with
+160.8 CPU-minutes of user time and 3.9 of system time.
 
 Bench by bench: the runs of the CI run of commit 13cce20, when the last file of
 each bench's runs was written (minutes after the clone; signoff starts the runs

@@ -139,9 +139,12 @@ missing; design review D4 and D6), builds the netlist, the co-simulated gate net
 the core's layout and its extraction with sa/sb (`make build`), runs `make tests` and
 `make model` (the model alone with its typical defaults) beside `make flow` (the
 sequencer's routed flow, then `make routed`: its routed netlist with the flow's wire
-capacitance), then `signoff run` on every configuration in `signoff/`. It took
-1569 s on a clean clone of commit 13cce20 (8 cores, 138 CPU-minutes); each bench's
-CPU is in [CPU time](doc/cpu.rst), and `make cpu` measures it at tt.
+capacitance), then `signoff run` on every configuration in `signoff/`. On a clean
+clone of commit 268e1dd beside the project (empty HOME, 8 cores, 2026-12-26) it ended
+SIGNOFF PASS on both configurations, lock compared, in 1750 s of wall time with
+160.8 CPU-minutes of user time (3.9 of system time), under the 240 CPU-minutes that a
+machine of two cores has in 120 minutes. Each bench's CPU is in
+[CPU time](doc/cpu.rst), and `make cpu` measures it at tt.
 
 `make datasheet` redraws the datasheet's pictures from a sign-off report and a current
 sweep at tt, -20 to 125 C, both TSEL (20 transients of the `power` deck, the sequencer
